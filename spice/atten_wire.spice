@@ -1,0 +1,10 @@
+* ==========================================================================
+* atten_wire.spice   estimated RF wire load between sections
+* ==========================================================================
+
+* Estimate for about 50 um of 6 um wide metal 3 (no layout yet)
+.subckt atten_wire a b vss
+R1  a b    0.15
+C1  a vss  4f
+C2  b vss  4f
+.ends atten_wire
