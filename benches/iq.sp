@@ -5,6 +5,10 @@ iq: quiescent supply current in states 0 and 63
 
 .include ../spice/atten_top.spice
 
+* Gear is used because trapezoidal steps at ss_hot never settle here and
+* the 2 us run takes more than ten minutes.
+.options method=gear
+
 .param vdd=1.8
 .param state=0
 

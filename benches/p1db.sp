@@ -6,8 +6,8 @@ p1db: input 1 dB compression of the reference state at 2 GHz
 .include ../spice/atten_top.spice
 
 * The default vntol of 1 uV makes every large-signal step take minutes,
-* because the well and deep n-well diodes rectify at high drive. At 100 uV
-* the gain moves by less than 0.03 dB up to +18 dBm.
+* because the p-well and deep n-well diodes conduct at high drive. At 100 uV
+* the gain at +18 dBm moves by 0.03 dB.
 .options vntol=1e-4
 
 .param vdd=1.8
@@ -42,9 +42,9 @@ foreach level -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 22 24
   reset
 
   * The wells and the deep n-well self-bias at high drive with a tail of
-  * tens of ns, so the upper half of the sweep waits 30 ns, the rest 5 ns.
+  * tens of ns, so levels from +14 dBm wait 30 ns and the rest 5 ns.
   let settle = 5e-9
-  if $level >= 10
+  if $level >= 14
     let settle = 30e-9
   end
   let stop = settle + window

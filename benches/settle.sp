@@ -5,6 +5,10 @@ settle: envelope settling after state changes at 2 GHz
 
 .include ../spice/atten_top.spice
 
+* Gear is used because trapezoidal steps ring in state 31 at ss_hot and put
+* a 250 MHz, 0.3 dB ripple on the envelope.
+.options method=gear
+
 .param vdd=1.8
 .param carrier=2e9
 .param code_from=0

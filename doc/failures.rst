@@ -46,3 +46,34 @@ one run per corner, schematic).
 The sideband post script found no vector vdd, because ngspice writes a
 vector of the same name as a node as v(vdd). The sideband deck now names
 its supply node supply, so the constant vector vdd keeps its name.
+
+6. Compression sweep stops at ss_cold
+=====================================
+
+At ss_cold the p1db bench stops with "Timestep too small" on the body node
+of MS1 in the 2 dB section, early in one of the high-drive transients, so
+input_p1db has no figure there. The other four corners give 19.1 to
+20.7 dBm (p1db bench, one run per corner, schematic). Gear integration,
+tried once at ss_cold, had not finished the sweep after more than ten
+minutes of CPU time. The row stands in signoff/pending until the sweep
+converges at ss_cold.
+
+7. Cost and floor of the confirming sideband transient
+======================================================
+
+The plan budgeted 4 CPU-minutes for sideband_tran. A whole ripple period
+at 1/64 of a carrier period needs about 170,000 steps, and the floor of
+the no-ripple run depends on the tolerances. With reltol = 1e-4 the floor
+was -46 dBc, far above the -71 dBc estimate. With reltol = 1e-5 and gear
+integration the floor fell to -87 to -92 dBc, but each transient then
+takes about 20 CPU-minutes, so the bench takes about 40 minutes and is the
+longest run of CI. The bench holds reltol = 1e-5 over 1.3 us and measures
+from 300 ns, after the wells have settled.
+
+With the centred netlists at tt the ripple run gives -61.9 dBc (larger
+sideband, window from 300 ns) against the S21 estimate of -71.0 dBc, so
+the transient does not confirm the estimate within 3 dB. The estimate
+holds every node at a static supply, while at 1 MHz the ripple also
+reaches the switch bodies through the deep n-well, which is tied to VDD
+through about 200 kohm, and through the p-well junctions. Both figures
+meet the -50 dBc limit. The row stands in signoff/pending.

@@ -1,0 +1,24 @@
+#!/bin/bash
+# ==============================================================================
+#  sideband_tran_post.sh  transient ripple sideband against the S21 estimate
+# ==============================================================================
+
+set -euo pipefail
+
+# Window of the transients in benches/sideband_tran.sp
+start=300e-9
+periods=1
+
+# S21 estimate
+estimate_lines=$(tclsh scripts/sideband_post.tcl "$SIGNOFF_DIR/sideband_est.raw")
+estimate=$(sed -n 's/^sideband_dbc = \([^ ]*\)$/\1/p' <<< "$estimate_lines")
+if [[ -z $estimate ]]; then
+    echo "sideband_tran_post.sh: no sideband_dbc in the estimate: $estimate_lines" >&2
+    exit 1
+fi
+echo "sideband_dbc = $estimate"
+
+# Transient sidebands and floor
+tclsh scripts/sideband_tran_post.tcl "$SIGNOFF_DIR/sideband_tran.raw" \
+    --carrier 2e9 --ripple 1e6 --start "$start" --periods "$periods" \
+    --estimate "$estimate"
