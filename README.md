@@ -39,7 +39,35 @@ The pins are listed in the following table.
 
 ## 2. Results
 
-RESULTS
+The figures below come from one run of `.ci/run` in a fresh clone of
+commit 917f978 on 2026-12-23 (run "ci-917f978"), which ended in SIGNOFF
+OPEN. Every figure is from the schematic (no layout is drawn yet), and the
+worst value over the corners that the row covers is given with its corner.
+
+| Row | Limit | Worst | Corner | Status |
+|-----|-------|-------|--------|--------|
+| function_tt, smallest step at 2 GHz | >= 0.1 dB | 0.445 dB | tt | met |
+| function, smallest step at 2 GHz | >= 0.1 dB | 0.246 dB | ff_hot | met |
+| insertion_loss, reference state | <= 6.0 dB | 3.10 dB | ss_hot | met |
+| rms_error, 63 states, 1 to 3 GHz | <= 0.6 dB | 0.491 dB | ss_hot | met |
+| rms_error_mismatch, 10 samples | <= 0.6 dB | 0.299 dB | tt sample 3 | met |
+| added_phase | <= 6.0 deg | 3.25 deg | ss_cold | met |
+| input_match, worst \|S11\| | < -10 dB | -13.70 dB | ff_cold | met |
+| output_match, worst \|S22\| | < -10 dB | -12.51 dB | ss_hot | met |
+| input_p1db, reference state, 2 GHz | >= +5 dBm | +19.10 dBm | ss_hot | pending, no figure at ss_cold |
+| input_p1db_stretch | >= +8 dBm | +19.10 dBm | ss_hot | stretch, no figure at ss_cold |
+| supply_sideband, S21 estimate | <= -50 dBc | -68.14 dBc | ss_hot | met |
+| supply_sideband_transient | <= 3 dB | 9.07 dB | tt | pending, floor -61.4 dBc |
+| quiescent_current | <= 1 uA | 0.0026 uA | tt | met |
+| settling_stretch | <= 40 ns | 36.0 ns | tt | stretch, met |
+| model_agreement | <= 0.2 dB | none | none | pending, model not built |
+
+Both planted faults were caught in that run (the 8 dB section without Cc
+fails added_phase, and the 2 dB driver with swapped outputs fails
+function). The measurement tests gave 189 passed, 0 failed. The whole run
+took about 49 minutes on 8 cores, of which the sideband_tran bench alone
+took about 47, so CI is over its 30-minute aim. What is open, and why,
+is listed in signoff/pending.
 
 ## 3. Use
 
@@ -67,7 +95,23 @@ everything that failed stands in signoff/pending with its reason.
 
 ## 5. Design notes
 
-NOTES
+The first design figure is the phase compensation of the 16 dB bit. The
+largest added phase of state 32 against the reference state, from 1 to
+3 GHz at tt on the schematic, is 0.80 degrees with Cc and 12.39 degrees
+with the Cc of atten_8 taken out (run `make compensation`). The section
+phase equations and the sizing of every Cc are derived in
+xschem/sections.rst.
+
+The pads were centred in the whole chain, with its inductors and estimated
+wire loads, on the mean of the bit errors at ss_hot and ff_cold, and each
+Cc on the middle of its bit's phase range over the five corners. The
+estimated wire loads (atten_wire and the control-line capacitors in
+spice/) stand in for layout until the core is drawn.
+
+The supply sideband from the S21 estimate is -68.1 to -74.9 dBc over the
+corners. The confirming transient at tt does not resolve it yet, because
+its no-ripple floor (-61.4 dBc) lies at the level of the ripple run
+(-61.9 dBc) (doc/failures.rst, section 7).
 
 ## 6. Documents
 
