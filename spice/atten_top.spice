@@ -4,6 +4,7 @@
 
 .include atten_ind.spice
 .include atten_wire.spice
+.include atten_8_wells.spice
 .include atten_16.spice
 
 .subckt atten_top rfin rfout d0 d1 d2 d3 d4 d5 vdd vss
@@ -34,7 +35,8 @@ Xind2    n3   n4                    atten_ind henry=0.5n
 Xbit1    n4   vc1 vdd vss           atten_1
 Xind3    n4   n5                    atten_ind henry=0.6n
 Xwire2   n5   n6  vss               atten_wire
-Xbit8    n6   n7  vc4 vcn4 vdd vss  atten_8
+Xbit8    n6   n7  vc4 vcn4 vdd vss  b1_8 b2a_8 b2b_8 dnw_8  atten_8
+Xwells8  b1_8 b2a_8 b2b_8 dnw_8 vss        atten_8_wells
 Xwire3   n7   n8  vss               atten_wire
 Xind4    n8   n9                    atten_ind henry=0.6n
 Xwire4   n9   n10 vss               atten_wire
