@@ -6,10 +6,12 @@ SHELL   := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := states sparams p1db sideband sideband_tran iq settle
 SCHEMATICS := $(wildcard xschem/*.sch)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist test signoff typical ci compensation clean
+.PHONY: all netlist layout test signoff typical ci compensation clean
 
-all: netlist
+all: netlist layout
 
 # Netlists
 netlist: build/xschem/.stamp
@@ -19,12 +21,22 @@ build/xschem/.stamp: $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc scri
 	bash scripts/netlist.sh build/xschem
 	touch $@
 
+# Layouts
+# Each script runs in build/layout and writes CELL.gds there.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	test -s $@ || { cat build/layout/$*.log; echo "no $@ written"; exit 1; }
+
 # Measurement tests
 test:
 	tclsh tests/run_tests.tcl
 
 # Sign-off, every configuration
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -41,7 +53,7 @@ typical: netlist
 compensation: netlist
 	tclsh scripts/compensation.tcl build/xschem build/compensation
 
-ci: netlist test signoff
+ci: netlist layout test signoff
 
 clean:
 	rm -rf build

@@ -90,9 +90,9 @@ proc main {} {
     global tests_dir misses_file
 
     set misses [read_misses $misses_file]
-    set files [lsort [glob -nocomplain -directory [file join $tests_dir meas] *.test]]
+    set files [lsort [glob -nocomplain -directory $tests_dir */*.test]]
     if {[llength $files] == 0} {
-        error "no test files under [file join $tests_dir meas]"
+        error "no test files under $tests_dir"
     }
 
     set passed 0
