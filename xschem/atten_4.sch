@@ -118,13 +118,13 @@ C {devices/iopin.sym} -1100 -780 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -1100 -750 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -320 -700 1 0 {name=R1A[9:0]
 W=5.73
-L=0.852
+L=0.795
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 320 -700 1 0 {name=R1B[9:0]
 W=5.73
-L=0.852
+L=0.795
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -173,14 +173,14 @@ C {devices/lab_pin.sym} 140 -880 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -880 0 1 {name=l19 sig_type=std_logic lab=dnw}
 C {sky130_fd_pr/res_high_po.sym} -140 -290 0 0 {name=R2[1:0]
 W=5.73
-L=2.143
+L=1.965
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -290 0 0 {name=CC
 model=cap_mim_m3_1
-W=6.35
-L=6.35
+W=5.80
+L=5.80
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -290 0 0 {name=l20 sig_type=std_logic lab=vss}
