@@ -3,13 +3,14 @@
 # ==========================================================================
 
 SHELL   := bash
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := signoff/atten.toml signoff/atten_core.toml signoff/crossings.toml
 BENCHES := states sparams p1db sideband sideband_tran iq settle
+RECORD_CORNERS := ss_cold_plow,ff_hot_phigh,ff_cold_lowv,ss_hot_highv_plow
 SCHEMATICS := $(wildcard xschem/*.sch)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout test signoff typical ci compensation clean
+.PHONY: all netlist layout test signoff typical ci compensation crossings-record clean
 
 all: netlist layout
 
@@ -43,15 +44,23 @@ signoff: netlist layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Main job: the chain at typical, one bench at a time
-typical: netlist
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/atten.toml $$bench --corner tt --samples 0 | head -n 1 || exit 1; \
-	done
+# Main job: every bench on the chain at typical, the results table
+typical: netlist layout
+	mkdir -p build/records
+	signoff sim signoff/atten.toml $(BENCHES) --corner tt --samples 0 -j $$(nproc) \
+	  --out build/typical > build/records/typical.log 2>&1 || { cat build/records/typical.log; exit 1; }
+	cat build/typical/spec/table.md
 
 # Phase compensation of the 16 dB bit, with and without Cc
 compensation: netlist
 	tclsh scripts/compensation.tcl build/xschem build/compensation
+
+# Further crossings of the ranges, outside CI
+crossings-record: netlist layout
+	mkdir -p build/records
+	signoff sim signoff/records/crossings_more.toml states sparams --corner $(RECORD_CORNERS) \
+	  -j $$(nproc) --out build/records/crossings > build/records/crossings.log 2>&1 || { cat build/records/crossings.log; exit 1; }
+	cat build/records/crossings/spec/table.md
 
 ci: netlist layout test signoff
 

@@ -102,3 +102,52 @@ decided. With gear, which the bench uses, tt shows a 0.13 dB plateau about
 22 ns. The settling figure is therefore uncertain by 10 to 15 ns against
 the 40 ns stretch limit. The 31 to 32 change also passes about 9 dB more
 signal for a moment before it settles (major-carry glitch).
+
+9. Crossings of the ranges: RMS error and added phase
+=====================================================
+
+At the crossings the first cut missed rows (sparams bench, schematic, one
+run per corner). ss_hot_plow (ss, 1.62 V, 85 C, res and cap low) gave an
+RMS error of 0.796 dB at 3 GHz, with the 16 dB bit 0.73 dB and the 8 dB
+bit 0.37 dB short. ff_cold_phigh (ff, 1.98 V, -40 C, res and cap high)
+gave 6.92 degrees of added phase, and ff_hot_lowv 0.540 dB.
+
+The cause is the switch share of the switched T sections. Their step
+error follows the on resistance of MS1 and MS2 (556 to 1217 ohm um over
+the corners), which does not scale with the resistors, so the 16 dB bit
+moves by 0.65 dB between ss_hot_plow and ff_cold_phigh at 1 GHz and by
+1.0 dB at 3 GHz. The added phase of the 8 dB sections is set by CC
+against the off capacitance of the shunt stack. The lag of CC scales with
+R1 times CC, which spans 0.74 to 1.30 times its typical value when res
+and cap move together, while the lead it cancels does not, so the 16 dB
+bit spans +3.4 to -3.1 degrees at 3 GHz between the two crossings.
+
+Attempt 1. Every section's R1, R2 and CC was re-centred over the five
+corners and the three crossings at once, from a linear model of all 64
+states at every corner fitted to one perturbation run per element. The
+result, simulated, is 0.658 dB at ss_hot_plow and 6.55 degrees at
+ff_cold_phigh, with the five corners held (worst 0.559 dB at ff_cold).
+The 0.5, 1, 2 and 4 dB sections were kept at these values. A model with
+no margin kept at the five corners reached 0.61 dB and 6.0 degrees at
+best.
+
+Attempt 2. MS2 of atten_8 was narrowed from 640 to 260 um, with R2
+re-centred for its on resistance, to cut the off capacitance that CC
+cancels. The added phase at the crossings fell to 5.56 and 4.59 degrees,
+but the 16 dB bit's step then spans 1.2 dB between the crossings at
+1 GHz, and the RMS error rose to 0.793 dB at ss_hot_plow and 0.600 dB at
+ff_cold.
+
+Attempt 3. MS2 of atten_8 was widened to 960 and 1280 um, and MS1 to
+600 um, to cut the switch share. At 1 GHz the 16 dB bit's span between
+the crossings fell from 0.67 to 0.57 dB (MS2 at 960 um), but at 3 GHz it
+stayed at 0.96 to 0.99 dB, because the larger off capacitance raises the
+loss of the reference state at 3 GHz. With 1280 um and the inductors
+unchanged the RMS error at ss_hot_plow rose to 1.25 dB. Gate resistors
+2.7 times longer moved no figure by more than 0.02 dB.
+
+The three attempts show the trade of on resistance against off
+capacitance in nfet_01v8: a narrower stack helps the phase and hurts the
+step, a wider one the reverse, and re-centring alone leaves both rows at
+their limits. rms_error at ss_hot_plow and added_phase at ff_cold_phigh
+therefore stand in signoff/pending with these figures.
