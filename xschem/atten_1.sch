@@ -24,6 +24,9 @@ T {The gate resistors (RG) exceed ten times the gate reactance at 1 GHz,} 460 0 
 T {to let the gate follow the RF swing, and stay low enough for settling.} 460 30 0 0 0.25 0.25 {}
 T {The body resistors (RB) exceed ten times the body junction reactance at 1 GHz.} 460 60 0 0 0.25 0.25 {}
 T {The diodes DB are junction estimates of the isolated p-wells.} 460 90 0 0 0.25 0.25 {}
+T {Each is entered with area 1e-6 and its drawn area moved into the perimeter (0.895 um per um2).} 460 115 0 0 0.25 0.25 {}
+T {The kit's pw2dn model divides its series resistance by the area, which leaves about} 460 140 0 0 0.25 0.25 {}
+T {1e-12 ohm and turns solver rounding into body current. The capacitance is unchanged.} 460 165 0 0 0.25 0.25 {}
 T {RM holds the stack middle node at DC ground.} 460 -80 0 0 0.25 0.25 {}
 T {Deep n-well bias} 1740 -720 0 0 0.5 0.5 {layer=4}
 T {RDNW ties the deep n-well to vdd. Its high value} 2000 -640 0 0 0.25 0.25 {}
@@ -129,8 +132,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/diode.sym} 280 -230 2 1 {name=DB2A
 model=model__parasitic__diode_pw2dn
-area=200
-perim=320
+area=1e-6
+perim=499.0
 spiceprefix=X}
 C {devices/lab_wire.sym} 200 -300 0 0 {name=l10 sig_type=std_logic lab=b2a}
 C {devices/lab_pin.sym} 140 -180 0 0 {name=l11 sig_type=std_logic lab=vss}
@@ -166,8 +169,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/diode.sym} 280 130 2 1 {name=DB2B
 model=model__parasitic__diode_pw2dn
-area=200
-perim=320
+area=1e-6
+perim=499.0
 spiceprefix=X}
 C {devices/lab_wire.sym} 200 60 0 0 {name=l17 sig_type=std_logic lab=b2b}
 C {devices/lab_pin.sym} 140 180 0 0 {name=l18 sig_type=std_logic lab=vss}

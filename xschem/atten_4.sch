@@ -31,6 +31,9 @@ T {The gate resistors (RG) exceed ten times the gate reactance at 1 GHz,} 460 23
 T {to let the gate follow the RF swing, and stay low enough for settling.} 460 260 0 0 0.25 0.25 {}
 T {The body resistors (RB) exceed ten times the body junction reactance at 1 GHz.} 460 290 0 0 0.25 0.25 {}
 T {The diodes DB are junction estimates of the isolated p-wells.} 460 320 0 0 0.25 0.25 {}
+T {Each is entered with area 1e-6 and its drawn area moved into the perimeter (0.895 um per um2).} 460 345 0 0 0.25 0.25 {}
+T {The kit's pw2dn model divides its series resistance by the area, which leaves about} 460 370 0 0 0.25 0.25 {}
+T {1e-12 ohm and turns solver rounding into body current. The capacitance is unchanged.} 460 395 0 0 0.25 0.25 {}
 T {RM holds the stack middle node at DC ground.} 460 150 0 0 0.25 0.25 {}
 T {Deep n-well bias} 1740 -720 0 0 0.5 0.5 {layer=4}
 T {RDNW ties the deep n-well to vdd. Its high value} 2000 -640 0 0 0.25 0.25 {}
@@ -165,8 +168,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/diode.sym} 280 -930 2 1 {name=DB1
 model=model__parasitic__diode_pw2dn
-area=500
-perim=820
+area=1e-6
+perim=1267.5
 spiceprefix=X}
 C {devices/lab_wire.sym} 200 -1000 0 0 {name=l17 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 140 -880 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -214,8 +217,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/diode.sym} 280 0 2 1 {name=DB2A
 model=model__parasitic__diode_pw2dn
-area=380
-perim=620
+area=1e-6
+perim=960.1
 spiceprefix=X}
 C {devices/lab_wire.sym} 200 -70 0 0 {name=l24 sig_type=std_logic lab=b2a}
 C {devices/lab_pin.sym} 140 50 0 0 {name=l25 sig_type=std_logic lab=vss}
@@ -251,8 +254,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/diode.sym} 280 360 2 1 {name=DB2B
 model=model__parasitic__diode_pw2dn
-area=380
-perim=620
+area=1e-6
+perim=960.1
 spiceprefix=X}
 C {devices/lab_wire.sym} 200 290 0 0 {name=l31 sig_type=std_logic lab=b2b}
 C {devices/lab_pin.sym} 140 410 0 0 {name=l32 sig_type=std_logic lab=vss}

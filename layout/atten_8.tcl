@@ -1,0 +1,486 @@
+# ==============================================================================
+#  atten_8.tcl  8 dB switched T section layout
+# ==============================================================================
+
+# Device sizes in um (total widths, finger counts, resistor lengths)
+set fet_l       0.15
+set ms1_w       400
+set ms1_nf      16
+set ms2_w       640
+set ms2_nf      20
+set r1_units    6
+set r1_l        1.106
+set r2_units    4
+set r2_l        1.824
+set cc_side     12.29
+set rg_l        2.25
+set rb_l        20.56
+set rm_l        20.56
+set rdnw_l      214.4
+set rdnw_units  4
+
+# Wiring in um
+set rf_width    6.4
+set spine       6.0
+set y_spine     11.0
+set comb        1.4
+set comb_gap    0.35
+set pocket      0.6
+set wall        2.6
+set well_out    0.5
+set ring_gap    1.5
+set tap         0.6
+set gap         2.0
+set route       0.4
+
+# The kit's generator puts contact strips one gate plus 0.295 um apart (the
+# gate counts as 0.185 um when shorter), and the terminal pads of a
+# res_high_po unit 1.0 um beyond each end of its body.
+set sd_pitch    [expr {max($fet_l, 0.185) + 0.295}]
+set pad_reach   1.0
+
+# The MIM generator's box reaches 0.93 um beyond the plate in x (the bottom
+# plate contact) and 0.2 um in y. The plate sits 0.73 um west of the box
+# centre, and the met4 top plate contact lies 0.195 um inside it.
+set mim_reach_x 0.93
+set mim_reach_y 0.2
+set mim_offset  0.73
+set mim_inset   0.195
+
+load atten_8 -silent
+snap internal
+
+# ==============================================================================
+#  Drawing helpers
+# ==============================================================================
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3f $x1]um [format %.3f $y1]um [format %.3f $x2]um [format %.3f $y2]um
+    paint $layer
+}
+
+# Stacked vias from met1 up to the named metal over one box, with every
+# metal of the stack 0.1 um wider than the cuts' box
+proc stack {top x1 y1 x2 y2} {
+    set levels {metal1 via1 metal2 via2 metal3 via3 metal4}
+    set last [lsearch $levels $top]
+    foreach layer [lrange $levels 0 $last] {
+        if {[string match metal* $layer]} {
+            rect $layer [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+        }
+    }
+    foreach layer [lrange $levels 0 $last] {
+        if {[string match via* $layer]} {
+            rect $layer $x1 $y1 $x2 $y2
+        }
+    }
+}
+
+proc pin {name layer x y} {
+    box [format %.3f [expr {$x - 0.2}]]um [format %.3f [expr {$y - 0.2}]]um \
+        [format %.3f [expr {$x + 0.2}]]um [format %.3f [expr {$y + 0.2}]]um
+    label $name c $layer
+    port make
+}
+
+# Tap strip with its contacts, li and met1
+proc tap_strip {diffusion contact x1 y1 x2 y2 {metal 1}} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set yc [expr {($y1 + $y2) / 2}]
+        set xa [expr {$x1 + 0.2}]
+        set xb [expr {$x2 - 0.2}]
+        rect $contact $xa [expr {$yc - 0.085}] $xb [expr {$yc + 0.085}]
+        rect locali [expr {$xa - 0.1}] [expr {$yc - 0.185}] [expr {$xb + 0.1}] [expr {$yc + 0.185}]
+        if {$metal} {
+            rect metal1 [expr {$xa - 0.1}] [expr {$yc - 0.185}] [expr {$xb + 0.1}] [expr {$yc + 0.185}]
+            rect viali $xa [expr {$yc - 0.085}] $xb [expr {$yc + 0.085}]
+        }
+    } else {
+        set xc [expr {($x1 + $x2) / 2}]
+        set ya [expr {$y1 + 0.2}]
+        set yb [expr {$y2 - 0.2}]
+        rect $contact [expr {$xc - 0.085}] $ya [expr {$xc + 0.085}] $yb
+        rect locali [expr {$xc - 0.185}] [expr {$ya - 0.1}] [expr {$xc + 0.185}] [expr {$yb + 0.1}]
+        if {$metal} {
+            rect metal1 [expr {$xc - 0.185}] [expr {$ya - 0.1}] [expr {$xc + 0.185}] [expr {$yb + 0.1}]
+            rect viali [expr {$xc - 0.085}] $ya [expr {$xc + 0.085}] $yb
+        }
+    }
+}
+
+# Ring of tap strips on the given centre line
+proc tap_ring {diffusion contact x1 y1 x2 y2 metal} {
+    global tap
+    set h [expr {$tap / 2}]
+    tap_strip $diffusion $contact [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}] $metal
+    tap_strip $diffusion $contact [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}] $metal
+    tap_strip $diffusion $contact [expr {$x1 - $h}] [expr {$y1 + $h}] [expr {$x1 + $h}] [expr {$y2 - $h}] $metal
+    tap_strip $diffusion $contact [expr {$x2 - $h}] [expr {$y1 + $h}] [expr {$x2 + $h}] [expr {$y2 - $h}] $metal
+}
+
+# Generate a kit device centred on (x, y), optionally turned a quarter
+# clockwise, and return its half width and half height
+proc device {generator name x y parameters {turn 0}} {
+    set values [sky130::${generator}_defaults]
+    foreach {key value} $parameters {
+        dict set values $key $value
+    }
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$generator $name {*}$values
+    select cell $name
+    if {$turn} {
+        rotate 90
+        select cell $name
+    }
+    lassign [box values] x1 y1 x2 y2
+    set half_w [expr {[magic::i2u [expr {$x2 - $x1}]] / 2.0}]
+    set half_h [expr {[magic::i2u [expr {$y2 - $y1}]] / 2.0}]
+    move to [format %.3f [expr {$x - $half_w}]]um [format %.3f [expr {$y - $half_h}]]um
+    select clear
+    return [list $half_w $half_h]
+}
+
+proc switch_fet {name x y width fingers body_side} {
+    global fet_l
+    set parameters [list w [expr {double($width) / $fingers}] l $fet_l nf $fingers]
+    lappend parameters viagl 0 viagr 0 viagt 0 viagb 0 via$body_side 100
+    device sky130_fd_pr__nfet_01v8 $name $x $y $parameters
+}
+
+proc resistor {name x y width length {units 1} {turn 0}} {
+    set generator [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format %.2f $width]]]
+    device $generator $name $x $y [list l $length nx $units guard 0] $turn
+}
+
+proc place {name x y half_w half_h} {
+    select cell $name
+    move to [format %.3f [expr {$x - $half_w}]]um [format %.3f [expr {$y - $half_h}]]um
+    select clear
+}
+
+proc via_at {top x y} {
+    stack $top [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# met2 path through the given points, one segment at a time
+proc path2 {args} {
+    global route
+    set h [expr {$route / 2}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        rect metal2 [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+# ==============================================================================
+#  Switch with strapped fingers
+# ==============================================================================
+
+# Every source and drain strip carries met1 and met2 along its whole
+# finger. Met3 combs cross the fingers and take alternate strips, the even
+# ones (the generator's drains) to the west spine and the odd ones to the
+# east spine. The gates are joined by met1 bars above and below the fingers
+# and a met1 strap on the east side. Returns the spines' y range and the
+# strap's x.
+proc strap_switch {x y fingers finger_w half_w} {
+    global sd_pitch comb comb_gap spine
+    set half_l [expr {$finger_w / 2}]
+    set period [expr {2 * ($comb + $comb_gap)}]
+    set pairs [expr {int(floor(($finger_w + $comb_gap) / $period))}]
+    set span [expr {$pairs * $period - $comb_gap}]
+    set bottom [expr {$y - $span / 2}]
+    set spine_in [expr {$half_w + 0.45}]
+    set last [expr {$fingers * $sd_pitch / 2}]
+
+    # met2 on every strip
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xs [expr {$x + ($k - $fingers / 2.0) * $sd_pitch}]
+        rect metal1 [expr {$xs - 0.13}] [expr {$y - $half_l}] [expr {$xs + 0.13}] [expr {$y + $half_l}]
+        rect via1   [expr {$xs - 0.13}] [expr {$y - $half_l + 0.1}] [expr {$xs + 0.13}] [expr {$y + $half_l - 0.1}]
+        rect metal2 [expr {$xs - 0.14}] [expr {$y - $half_l}] [expr {$xs + 0.14}] [expr {$y + $half_l}]
+    }
+
+    # combs
+    for {set f 0} {$f < 2 * $pairs} {incr f} {
+        set y1 [expr {$bottom + $f * ($comb + $comb_gap)}]
+        set y2 [expr {$y1 + $comb}]
+        if {$f % 2 == 0} {
+            rect metal3 [expr {$x - $spine_in}] $y1 [expr {$x + $last + 0.45}] $y2
+        } else {
+            rect metal3 [expr {$x - $last - 0.45}] $y1 [expr {$x + $spine_in}] $y2
+        }
+        for {set k [expr {$f % 2}]} {$k <= $fingers} {incr k 2} {
+            set xs [expr {$x + ($k - $fingers / 2.0) * $sd_pitch}]
+            rect via2 [expr {$xs - 0.14}] [expr {$y1 + 0.12}] [expr {$xs + 0.14}] [expr {$y2 - 0.12}]
+        }
+    }
+
+    # gate bars and strap
+    set strap_x [expr {$x + $half_w + 0.6}]
+    set first [expr {$x - $last + $sd_pitch / 2 - 0.145}]
+    foreach sign {1 -1} {
+        set y1 [expr {$y + $sign * ($half_l + 0.16)}]
+        set y2 [expr {$y + $sign * ($half_l + 0.39)}]
+        rect metal1 $first [expr {min($y1, $y2)}] [expr {$strap_x + 0.15}] [expr {max($y1, $y2)}]
+    }
+    rect metal1 [expr {$strap_x - 0.15}] [expr {$y - $half_l - 0.39}] [expr {$strap_x + 0.15}] [expr {$y + $half_l + 0.39}]
+    return [list [expr {$y - $span / 2}] [expr {$y + $span / 2}] $strap_x $spine_in]
+}
+
+# ==============================================================================
+#  Switches in the deep n-well
+# ==============================================================================
+
+lassign [switch_fet MS1 0 0 $ms1_w $ms1_nf gt] ms1_hx ms1_hy
+lassign [switch_fet MS2A 0 0 $ms2_w $ms2_nf gt] ms2_hx ms2_hy
+set column_hx [expr {max($ms1_hx, $ms2_hx) + $pocket}]
+set ms2a_y [expr {-$ms1_hy - 2 * $pocket - $wall - $ms2_hy}]
+set ms2b_y [expr {$ms2a_y - 2 * ($ms2_hy + $pocket) - $wall}]
+place MS2A 0 $ms2a_y $ms2_hx $ms2_hy
+switch_fet MS2B 0 $ms2b_y $ms2_w $ms2_nf gt
+
+# Deep n-well, n-well ring and walls, pockets
+set dnw_x [expr {$column_hx + $wall}]
+set dnw_top [expr {$ms1_hy + $pocket + $wall}]
+set dnw_bottom [expr {$ms2b_y - $ms2_hy - $pocket - $wall}]
+rect dnwell [expr {-$dnw_x}] $dnw_bottom $dnw_x $dnw_top
+rect nwell [expr {-$dnw_x - $well_out}] [expr {$dnw_bottom - $well_out}] \
+    [expr {$dnw_x + $well_out}] [expr {$dnw_top + $well_out}]
+foreach {yc hy} [list 0 $ms1_hy $ms2a_y $ms2_hy $ms2b_y $ms2_hy] {
+    box [format %.3f [expr {-$column_hx}]]um [format %.3f [expr {$yc - $hy - $pocket}]]um \
+        [format %.3f $column_hx]um [format %.3f [expr {$yc + $hy + $pocket}]]um
+    erase nwell
+}
+
+# n-taps along the ring and walls, tied in li
+set ring_x [expr {$dnw_x - ($wall - $well_out) / 2}]
+set ring_top [expr {$dnw_top - ($wall - $well_out) / 2}]
+set ring_bottom [expr {$dnw_bottom + ($wall - $well_out) / 2}]
+tap_ring nsd nsc [expr {-$ring_x}] $ring_bottom $ring_x $ring_top 0
+set wall1_y [expr {-$ms1_hy - $pocket - $wall / 2}]
+set wall2_y [expr {$ms2a_y - $ms2_hy - $pocket - $wall / 2}]
+foreach yc [list $wall1_y $wall2_y] {
+    tap_strip nsd nsc [expr {-$ring_x + $tap / 2}] [expr {$yc - $tap / 2}] [expr {$ring_x - $tap / 2}] [expr {$yc + $tap / 2}] 0
+}
+
+# Substrate ring to vss
+set sub_x [expr {$dnw_x + $well_out + $ring_gap + $tap / 2}]
+set sub_top [expr {$dnw_top + $well_out + $ring_gap + $tap / 2}]
+set sub_bottom [expr {$dnw_bottom - $well_out - $ring_gap - $tap / 2}]
+tap_ring psd psc [expr {-$sub_x}] $sub_bottom $sub_x $sub_top 1
+
+# Fingers, combs and gate straps
+set ms1_fw [expr {double($ms1_w) / $ms1_nf}]
+set ms2_fw [expr {double($ms2_w) / $ms2_nf}]
+lassign [strap_switch 0 0 $ms1_nf $ms1_fw $ms1_hx] ms1_lo ms1_hi ms1_strap spine_in
+lassign [strap_switch 0 $ms2a_y $ms2_nf $ms2_fw $ms2_hx] ms2a_lo ms2a_hi ms2a_strap spine_in2
+lassign [strap_switch 0 $ms2b_y $ms2_nf $ms2_fw $ms2_hx] ms2b_lo ms2b_hi ms2b_strap spine_in2
+
+# Spines: a and b across MS1, x and vss west of the stack, y along its east
+set spine_out [expr {$spine_in + $spine}]
+rect metal3 [expr {-$spine_out}] $ms1_lo [expr {-$spine_in}] $ms1_hi
+rect metal3 $spine_in $ms1_lo $spine_out $ms1_hi
+rect metal3 [expr {-$spine_out}] $ms2a_lo [expr {-$spine_in2}] $ms2a_hi
+rect metal3 [expr {-$spine_out}] $ms2b_lo [expr {-$spine_in2}] $ms2b_hi
+set y_out [expr {$spine_in2 + $y_spine}]
+rect metal3 $spine_in2 $ms2b_lo $y_out $ms2a_hi
+rect metal4 [expr {$spine_in2 + 0.3}] [expr {$ms2b_lo + 0.3}] [expr {$y_out - 0.3}] [expr {$ms2a_hi - 0.3}]
+for {set yv [expr {$ms2b_lo + 0.6}]} {$yv < $ms2a_hi - 1.2} {set yv [expr {$yv + 4.0}]} {
+    rect via3 [expr {$spine_in2 + 0.6}] $yv [expr {$y_out - 0.6}] [expr {$yv + 2.0}]
+}
+
+# vss spine down to the substrate ring
+stack metal3 [expr {-$sub_x - 0.15}] [expr {$ms2b_lo + 0.2}] [expr {-$sub_x + 0.15}] [expr {$ms2b_hi - 0.2}]
+
+# ==============================================================================
+#  Series arm
+# ==============================================================================
+
+set rf_half [expr {$rf_width / 2}]
+lassign [resistor R1A 0 0 5.73 $r1_l $r1_units] r1_hx r1_hy
+set r1_x [expr {$spine_out + $gap + $r1_hx}]
+set r1_y [expr {-$rf_half + $r1_l / 2 - 0.45}]
+place R1A [expr {-$r1_x}] $r1_y $r1_hx $r1_hy
+resistor R1B $r1_x $r1_y 5.73 $r1_l $r1_units
+
+# RF path on met3 from each row's outer pads to its spine
+rect metal3 [expr {-$r1_x - $r1_hx}] [expr {-$rf_half}] [expr {-$spine_in}] $rf_half
+rect metal3 $spine_in [expr {-$rf_half}] [expr {$r1_x + $r1_hx}] $rf_half
+
+# Unit pads: a and b up to met3, m down the other end up to met4
+set unit_pitch 6.21
+set pad_half 2.845
+set pad_lo [expr {$r1_l / 2 - 0.025}]
+set pad_hi [expr {$r1_l / 2 + 2.02}]
+foreach xr [list [expr {-$r1_x}] $r1_x] {
+    for {set j 0} {$j < $r1_units} {incr j} {
+        set xu [expr {$xr + ($j - ($r1_units - 1) / 2.0) * $unit_pitch}]
+        stack metal3 [expr {$xu - $pad_half + 0.15}] [expr {$r1_y + $pad_lo + 0.15}] \
+            [expr {$xu + $pad_half - 0.15}] [expr {$r1_y + $pad_hi - 0.15}]
+        stack metal4 [expr {$xu - $pad_half + 0.15}] [expr {$r1_y - $pad_hi + 0.15}] \
+            [expr {$xu + $pad_half - 0.15}] [expr {$r1_y - $pad_lo - 0.15}]
+    }
+}
+
+# Node m on met4 under both rows
+set m_top [expr {$r1_y - $pad_lo}]
+set m_bottom [expr {$m_top - 6.0}]
+rect metal4 [expr {-$r1_x - $r1_hx}] $m_bottom [expr {$r1_x + $r1_hx}] $m_top
+
+# ==============================================================================
+#  Shunt arm
+# ==============================================================================
+
+# Cc against the x spine, R2 beside it
+set cc_hx [expr {$cc_side / 2 + $mim_reach_x}]
+set cc_hy [expr {$cc_side / 2 + $mim_reach_y}]
+set cc_x [expr {-$spine_out - $cc_hx}]
+set cc_y [expr {$ms2a_hi - $cc_hy}]
+device sky130_fd_pr__cap_mim_m3_1 CC $cc_x $cc_y [list w $cc_side l $cc_side]
+lassign [resistor R2 0 0 5.73 $r2_l $r2_units] r2_hx r2_hy
+set r2_x [expr {$cc_x - $cc_hx - $gap - $r2_hx}]
+set r2_y $cc_y
+place R2 $r2_x $r2_y $r2_hx $r2_hy
+
+set pad2_lo [expr {$r2_l / 2 - 0.025}]
+set pad2_hi [expr {$r2_l / 2 + 2.02}]
+for {set j 0} {$j < $r2_units} {incr j} {
+    set xu [expr {$r2_x + ($j - ($r2_units - 1) / 2.0) * $unit_pitch}]
+    stack metal4 [expr {$xu - $pad_half + 0.15}] [expr {$r2_y + $pad2_lo + 0.15}] \
+        [expr {$xu + $pad_half - 0.15}] [expr {$r2_y + $pad2_hi - 0.15}]
+    stack metal3 [expr {$xu - $pad_half + 0.15}] [expr {$r2_y - $pad2_hi + 0.15}] \
+        [expr {$xu + $pad_half - 0.15}] [expr {$r2_y - $pad2_lo - 0.15}]
+}
+
+# x: R2's lower pads to the Cc bottom plate, which meets the x spine
+rect metal3 [expr {$r2_x - $r2_hx + 0.5}] [expr {$r2_y - $pad2_hi + 0.05}] \
+    [expr {$cc_x - $cc_hx + 0.2}] [expr {$r2_y - $pad2_lo - 0.05}]
+
+# m: from the bar down over R2's upper pads and the Cc top plate
+set plate_west [expr {$cc_x - $mim_offset - $cc_side / 2 + $mim_inset}]
+set plate_east [expr {$cc_x - $mim_offset + $cc_side / 2 - $mim_inset}]
+set plate_south [expr {$cc_y - $cc_side / 2 + $mim_inset}]
+rect metal4 [expr {$r2_x - $r2_hx + 0.5}] [expr {$r2_y + $pad2_lo + 0.05}] $plate_east $m_top
+rect metal4 $plate_west $plate_south $plate_east $m_top
+
+# ==============================================================================
+#  Gate and body resistors
+# ==============================================================================
+
+set east [expr {$sub_x + $tap / 2 + 1.2}]
+
+
+set col_pitch 2.6
+set rb_reach [expr {$rb_l / 2 + $pad_reach}]
+set rg_reach [expr {$rg_l / 2 + $pad_reach}]
+set rm_reach [expr {$rm_l / 2 + $pad_reach}]
+
+# MS1: RG1 and RB1 above R1B, turned along the RF path. The gate leaves
+# the strap on met2, the body leaves the top of the ring on met2.
+set ring_top_y [expr {$ms1_hy - 0.265}]
+set body_x [expr {$ms1_hx - 1.2}]
+set rg1_y [expr {$ms1_hy + 0.3}]
+lassign [resistor RG1 0 0 0.35 $rg_l 1 1] rg_hx rg_hy
+set rg1_x [expr {$east + $rg_hx}]
+place RG1 $rg1_x $rg1_y $rg_hx $rg_hy
+set rb1_y [expr {$rg1_y + 2 * $rg_hy + 0.8}]
+lassign [resistor RB1 0 0 0.35 $rb_l 1 1] rb_hx rb_hy
+set rb1_x [expr {$east + $rb_hx}]
+place RB1 $rb1_x $rb1_y $rb_hx $rb_hy
+
+rect metal1 [expr {$ms1_strap - 0.15}] [expr {$ms1_fw / 2}] [expr {$ms1_strap + 0.15}] [expr {$rg1_y + 0.25}]
+via_at metal2 $ms1_strap $rg1_y
+via_at metal2 [expr {$rg1_x - $rg_reach}] $rg1_y
+path2 $ms1_strap $rg1_y [expr {$rg1_x - $rg_reach}] $rg1_y
+
+via_at metal2 $body_x $ring_top_y
+via_at metal2 [expr {$rb1_x + $rb_reach}] $rb1_y
+path2 $body_x $ring_top_y $body_x $rb1_y [expr {$rb1_x + $rb_reach}] $rb1_y
+rect metal1 [expr {$sub_x - 0.185}] [expr {$rb1_y - 0.2}] [expr {$rb1_x - $rb_reach}] [expr {$rb1_y + 0.2}]
+
+# MS2A and MS2B: RB in the first column, RG and RM in the second, vc on
+# met2 in the third
+set col1 [expr {$east + $rb_hy}]
+set col2 [expr {$col1 + $col_pitch}]
+set col3 [expr {$col2 + $col_pitch}]
+set ms2_ring_top [expr {$ms2_hy - 0.265}]
+set body2_x [expr {$ms2_hx - 1.2}]
+foreach {name yc strap} [list A $ms2a_y $ms2a_strap B $ms2b_y $ms2b_strap] {
+    set body_y [expr {$yc + $ms2_ring_top}]
+    set rb_y [expr {$body_y - $rb_reach}]
+    resistor RB2$name $col1 $rb_y 0.35 $rb_l
+    via_at metal2 $body2_x $body_y
+    via_at metal2 $col1 $body_y
+    path2 $body2_x $body_y $col1 $body_y
+    set tie_y [expr {$rb_y - $rb_reach}]
+    rect metal1 [expr {$sub_x - 0.185}] [expr {$tie_y - 0.2}] $col1 [expr {$tie_y + 0.2}]
+
+    set rg_y [expr {$yc + $rg_reach}]
+    resistor RG2$name $col2 $rg_y 0.35 $rg_l
+    via_at metal2 $strap $yc
+    via_at metal2 $col2 $yc
+    path2 $strap $yc $col2 $yc
+    set vc_y($name) [expr {$rg_y + $rg_reach}]
+    via_at metal2 $col2 $vc_y($name)
+    path2 $col2 $vc_y($name) $col3 $vc_y($name)
+}
+path2 $col3 $vc_y(A) $col3 $vc_y(B)
+
+# RM from the y spine to vss, under the spine between RG2A and RG2B
+set rm_y [expr {$ms2a_y - 2.4 - $rm_reach - 1.86}]
+resistor RM $col2 $rm_y 0.35 $rm_l
+via_at metal3 $col2 [expr {$rm_y + $rm_reach}]
+set rm_tie [expr {$rm_y - $rm_reach}]
+via_at metal2 $col2 $rm_tie
+via_at metal2 $sub_x $rm_tie
+path2 $col2 $rm_tie $sub_x $rm_tie
+
+# RDNW as equal units in series, folded east of the rest and below R1B
+set rd_unit [expr {$rdnw_l / $rdnw_units}]
+set rd_reach [expr {$rd_unit / 2 + $pad_reach}]
+set col4 [expr {$col3 + $col_pitch}]
+set rd_top [expr {$r1_y - $r1_hy - 1.0}]
+set rd_y [expr {$rd_top - $rd_reach - 1.86}]
+set rd_high [expr {$rd_y + $rd_reach}]
+set rd_low [expr {$rd_y - $rd_reach}]
+for {set k 0} {$k < $rdnw_units} {incr k} {
+    set xk [expr {$col4 + $k * $col_pitch}]
+    resistor RDNW$k $xk $rd_y 0.35 $rd_unit
+    if {$k > 0} {
+        set yj [expr {$k % 2 ? $rd_low : $rd_high}]
+        rect metal1 [expr {$xk - $col_pitch - 0.2}] [expr {$yj - 0.2}] [expr {$xk + 0.2}] [expr {$yj + 0.2}]
+    }
+}
+set rd_last [expr {$col4 + ($rdnw_units - 1) * $col_pitch}]
+set rd_free [expr {$rdnw_units % 2 ? $rd_low : $rd_high}]
+
+# dnw: RDNW's free end to an n-tap on the ring, above the vc line
+set dnw_y [expr {$vc_y(A) + 2.0}]
+via_at metal2 $rd_last $rd_free
+path2 $rd_last $rd_free $rd_last $dnw_y $ring_x $dnw_y
+rect viali [expr {$ring_x - 0.085}] [expr {$dnw_y - 0.3}] [expr {$ring_x + 0.085}] [expr {$dnw_y + 0.3}]
+rect metal1 [expr {$ring_x - 0.185}] [expr {$dnw_y - 0.4}] [expr {$ring_x + 0.185}] [expr {$dnw_y + 0.4}]
+via_at metal2 $ring_x $dnw_y
+
+# ==============================================================================
+#  Ports
+# ==============================================================================
+
+via_at metal1 [expr {$rg1_x + $rg_reach}] $rg1_y
+via_at metal1 $col4 $rd_high
+
+pin a   metal3 [expr {-$spine_out - 0.5}] 0
+pin b   metal3 [expr {$spine_out + 0.5}] 0
+pin vc  metal2 $col3 [expr {($vc_y(A) + $vc_y(B)) / 2}]
+pin vcn metal1 [expr {$rg1_x + $rg_reach}] $rg1_y
+pin vdd metal1 $col4 $rd_high
+pin vss metal3 [expr {-$spine_out + 0.5}] $ms2b_y
+pin b1  metal1 $body_x $ring_top_y
+pin b2a metal1 $body2_x [expr {$ms2a_y + $ms2_ring_top}]
+pin b2b metal1 $body2_x [expr {$ms2b_y + $ms2_ring_top}]
+pin dnw metal1 $ring_x $dnw_y
+
+gds write atten_8
+quit -noprompt
