@@ -17,6 +17,7 @@ Xdrive3  d3 vc3 vcn3 vdd vss  atten_drv
 Xdrive4  d4 vc4 vcn4 vdd vss  atten_drv
 
 * Estimated control wiring
+* The lines from the drivers to the sections are drawn in no cell.
 Cvc0   vc0  vss 20f
 Cvc1   vc1  vss 20f
 Cvc2   vc2  vss 20f
@@ -33,17 +34,14 @@ Xind1    n2   n3                    atten_ind henry=0.4n
 Xbit0p5  n3   vc0 vdd vss           atten_0p5
 Xind2    n3   n4                    atten_ind henry=0.5n
 Xbit1    n4   vc1 vdd vss           atten_1
-Xind3    n4   n5                    atten_ind henry=0.6n
-Xwire2   n5   n6  vss               atten_wire
+Xind3    n4   n6                    atten_ind henry=0.6n
 Xbit8    n6   n7  vc4 vcn4 vdd vss  b1_8 b2a_8 b2b_8 dnw_8  atten_8
 Xwells8  b1_8 b2a_8 b2b_8 dnw_8 vss        atten_8_wells
-Xwire3   n7   n8  vss               atten_wire
-Xind4    n8   n9                    atten_ind henry=0.6n
+Xind4    n7   n9                    atten_ind henry=0.6n
 Xwire4   n9   n10 vss               atten_wire
 Xbit2    n10  n11 vc2 vcn2 vdd vss  atten_2
 Xwire5   n11  n12 vss               atten_wire
-Xind5    n12  n13                   atten_ind henry=0.6n
-Xwire6   n13  n14 vss               atten_wire
+Xind5    n12  n14                   atten_ind henry=0.6n
 Xbit16   n14  rfout d5 vdd vss      atten_16
 
 * Port DC returns, about 20 kohm
