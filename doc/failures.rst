@@ -95,13 +95,32 @@ estimate before its figure counts.
 8. Settling of state 31 depends on the integration
 ==================================================
 
-With trapezoidal integration the settle bench shows a 250 MHz, 0.3 dB
-ripple on the envelope in state 31 at ss_hot, and the run cannot be
-decided. With gear, which the bench uses, tt shows a 0.13 dB plateau about
-24 ns after the 32 to 31 edge and gives 36 ns, where trapezoidal gave
-22 ns. The settling figure is therefore uncertain by 10 to 15 ns against
-the 40 ns stretch limit. The 31 to 32 change also passes about 9 dB more
-signal for a moment before it settles (major-carry glitch).
+With trapezoidal integration the settle bench showed a 250 MHz, 0.3 dB
+ripple on the envelope in state 31 at ss_hot, and with gear a 0.13 dB
+plateau about 24 ns after the 32 to 31 edge, which gave 36 ns at tt. The
+figure moved by 10 to 15 ns with the integration method, and a halved step
+could not decide the 32 to 31 case at tt.
+
+The cause is numerical. The kit's pw2dn diode divides its series
+resistance (900e-12) by the area, which the sheets give in um2, so about
+1e-12 ohm is left and the solver's rounding error flows as real current
+into every body node. On one diode (area 788, 0.1 V reverse) the anode
+carried -1.526e-5 A, exactly 2^-16, while the cathode carried 1.7 pA. The
+stray current acted as 0.1 to 0.2 mS on each body, more than RB's 47 uS,
+so bodies held or ran away (the MS1 body of the 4 dB section reached
+-6.2 V with gear at 12.5 ps) and the envelope jittered by 0.1 to 0.2 dB.
+
+Every pw2dn diode is now entered with area 1e-6 and its drawn area moved
+into the perimeter at 0.895 um per um2, which keeps the capacitance within
+1% from 1.62 to 1.98 V of reverse bias (about 5% off at -40 and 85 C). A
+static 50 mV offset on any body, stack middle or deep n-well in state 31
+moves |S21| by at most 0.005 dB, so the kicks that remain are harmless.
+With the change, settle_ns is the same with the halved step (6.25 ps) at
+all five corners, trapezoidal integration gives the same figure within
+0.5 ns at ss_hot, and the 31 to 32 change sets the figure at every corner
+(settle bench, schematic, before the drawn atten_8 entered the chain). RB,
+RM, RDNW and RG were left as they were, because shorter time constants
+bought nothing and RDNW keeps supply ripple off the bodies.
 
 9. Crossings of the ranges: RMS error and added phase
 =====================================================
@@ -151,3 +170,41 @@ capacitance in nfet_01v8: a narrower stack helps the phase and hurts the
 step, a wider one the reverse, and re-centring alone leaves both rows at
 their limits. rms_error at ss_hot_plow and added_phase at ff_cold_phigh
 therefore stand in signoff/pending with these figures.
+
+10. Drawing atten_8
+===================
+
+The first runs of layout/atten_8.tcl met these failures:
+
+- Every device landed on one spot, because `units microns` makes
+  `box values` return microns while the script took them as internal
+  units. The script no longer sets the units.
+- Magic's DRC found via1 at the ends of the source and drain strips
+  inside the 0.085 um met1 overlap, clashing contact arrays where tap
+  strips overlapped at ring corners (licon.2), a vss via stack 0.2 um wide
+  and R1 pads too close to the RF band (met3.3d). The vias now stop 0.1 um
+  short with 0.26 um of met1, the strips abut, the stack is 0.3 um wide
+  and the rows sit 0.1 um lower.
+- LVS split y from RM, because the column positions used the turned
+  RB1's long half-width. RM now sits on the y spine.
+- The extraction held 11,531 resistors on vss, up to 8.6e14 ohm, because
+  Magic extracts the substrate under the resistors' guard rings as a
+  4.4 kohm per square sheet. The resistors are drawn without guard rings,
+  and the gap between them was widened to 2 um to clear poly.9 and
+  capm.11.
+- The res_high_po generator accepts a dummy option but draws nothing, so
+  the resistor rows have no dummy poly ends.
+- Two extractions of the same geometry gave 692 and 1494 vss resistors,
+  because generated cell names take random suffixes. Bench CPU time moves
+  with it.
+
+11. Cost of the extracted chain
+===============================
+
+With the extracted atten_8 (3468 resistors on 474 nodes, each wide plate
+extracted as a nearly complete mesh between its contacts) in the chain, a
+12 ns settle transient took 36 s against 0.9 s on the schematic, and the
+states bench 151 s against 11 s. Matrix factoring took two thirds of the
+time. KLU cut the transient to 11.6 s, and every configuration now sets
+it; its S-parameters agree with the default solver to the fourth digit
+once the body diodes of section 8 are entered as they now are.
