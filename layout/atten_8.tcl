@@ -5,9 +5,9 @@
 # Device sizes in um (total widths, finger counts, resistor lengths)
 set fet_l       0.15
 set ms1_w       400
-set ms1_nf      16
+set ms1_nf      8
 set ms2_w       640
-set ms2_nf      20
+set ms2_nf      8
 set r1_units    6
 set r1_l        1.106
 set r2_units    4
@@ -23,8 +23,8 @@ set rdnw_units  4
 set rf_width    6.4
 set spine       6.0
 set y_spine     11.0
-set comb        1.4
-set comb_gap    0.35
+set comb        3.0
+set combs       2
 set pocket      0.6
 set wall        2.6
 set well_out    0.5
@@ -145,6 +145,10 @@ proc switch_fet {name x y width fingers body_side} {
     global fet_l
     set parameters [list w [expr {double($width) / $fingers}] l $fet_l nf $fingers]
     lappend parameters viagl 0 viagr 0 viagt 0 viagb 0 via$body_side 100
+
+    # Body ring contacted on the top and west sides only, which keeps every
+    # finger within the tap distance of LU.2.1 and the body mesh small
+    lappend parameters grc 0 gbc 0 full_metal 0
     device sky130_fd_pr__nfet_01v8 $name $x $y $parameters
 }
 
@@ -181,16 +185,17 @@ proc path2 {args} {
 # Every source and drain strip carries met1 and met2 along its whole
 # finger. Met3 combs cross the fingers and take alternate strips, the even
 # ones (the generator's drains) to the west spine and the odd ones to the
-# east spine. The gates are joined by met1 bars above and below the fingers
-# and a met1 strap on the east side. Returns the spines' y range and the
-# strap's x.
+# east spine. Each strip meets only a few combs, because Magic's resistance
+# extraction turns every loop of strip and comb into a mesh between all
+# the finger terminals. The gates are joined by met1 bars above and below
+# the fingers and a met1 strap on the east side. Returns the spines' y
+# range and the strap's x.
 proc strap_switch {x y fingers finger_w half_w} {
-    global sd_pitch comb comb_gap spine
+    global sd_pitch comb combs
     set half_l [expr {$finger_w / 2}]
-    set period [expr {2 * ($comb + $comb_gap)}]
-    set pairs [expr {int(floor(($finger_w + $comb_gap) / $period))}]
-    set span [expr {$pairs * $period - $comb_gap}]
-    set bottom [expr {$y - $span / 2}]
+    set pitch [expr {$finger_w / (2 * $combs)}]
+    set bottom [expr {$y - $half_l + ($pitch - $comb) / 2}]
+    set top [expr {$y + $half_l - ($pitch - $comb) / 2}]
     set spine_in [expr {$half_w + 0.45}]
     set last [expr {$fingers * $sd_pitch / 2}]
 
@@ -203,8 +208,8 @@ proc strap_switch {x y fingers finger_w half_w} {
     }
 
     # combs
-    for {set f 0} {$f < 2 * $pairs} {incr f} {
-        set y1 [expr {$bottom + $f * ($comb + $comb_gap)}]
+    for {set f 0} {$f < 2 * $combs} {incr f} {
+        set y1 [expr {$bottom + $f * $pitch}]
         set y2 [expr {$y1 + $comb}]
         if {$f % 2 == 0} {
             rect metal3 [expr {$x - $spine_in}] $y1 [expr {$x + $last + 0.45}] $y2
@@ -226,7 +231,7 @@ proc strap_switch {x y fingers finger_w half_w} {
         rect metal1 $first [expr {min($y1, $y2)}] [expr {$strap_x + 0.15}] [expr {max($y1, $y2)}]
     }
     rect metal1 [expr {$strap_x - 0.15}] [expr {$y - $half_l - 0.39}] [expr {$strap_x + 0.15}] [expr {$y + $half_l + 0.39}]
-    return [list [expr {$y - $span / 2}] [expr {$y + $span / 2}] $strap_x $spine_in]
+    return [list $bottom $top $strap_x $spine_in]
 }
 
 # ==============================================================================

@@ -20,7 +20,7 @@ T {switch resistance absorbed. Their units are in parallel because the} 460 -715
 T {head resistance dominates short wide units.} 460 -690 0 0 0.25 0.25 {}
 T {MS1 is about 1.9 ohm when on, for 0.2 dB of reference loss.} 460 -1060 0 0 0.25 0.25 {}
 T {It is driven from vcn and conducts in the reference state.} 460 -1030 0 0 0.25 0.25 {}
-T {Its 16 fingers of 25 um are drawn long, because every extracted finger is a device.} 460 -1000 0 0 0.25 0.25 {}
+T {Its 8 fingers of 50 um are drawn long, because every extracted finger is a device.} 460 -1000 0 0 0.25 0.25 {}
 T {Shunt arm} -260 -480 0 0 0.5 0.5 {layer=4}
 T {R2 is a pad value centred over the whole chain,} 460 -350 0 0 0.25 0.25 {}
 T {with the switch resistance absorbed.} 460 -325 0 0 0.25 0.25 {}
@@ -28,7 +28,7 @@ T {Its units are in parallel for the same reason as R1A and R1B.} 460 -300 0 0 0
 T {CC is the phase compensation, sized from the section phase equation.} 460 -275 0 0 0.25 0.25 {}
 T {MS2A and MS2B in series halve the off swing on each (compression).} 460 -130 0 0 0.25 0.25 {}
 T {Their width keeps the on resistance near 5% of R2 (corner drift).} 460 -100 0 0 0.25 0.25 {}
-T {Each has 20 fingers of 32 um, for the same reason as MS1.} 460 -70 0 0 0.25 0.25 {}
+T {Each has 8 fingers of 80 um, for the same reason as MS1.} 460 -70 0 0 0.25 0.25 {}
 T {The gate resistors (RG) exceed ten times the gate reactance at 1 GHz,} 460 230 0 0 0.25 0.25 {}
 T {to let the gate follow the RF swing, and stay low enough for settling.} 460 260 0 0 0.25 0.25 {}
 T {The body resistors (RB) exceed ten times the body junction reactance at 1 GHz.} 460 290 0 0 0.25 0.25 {}
@@ -131,7 +131,7 @@ C {devices/lab_wire.sym} -60 -700 0 0 {name=l11 sig_type=std_logic lab=m}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -1000 0 0 {name=MS1
 W=400
 L=0.15
-nf=16
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} -180 -290 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -70 0 0 {name=MS2A
 W=640
 L=0.15
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 140 50 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -20 290 0 0 {name=MS2B
 W=640
 L=0.15
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
