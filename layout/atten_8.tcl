@@ -24,7 +24,8 @@ set rf_width    6.4
 set spine       6.0
 set y_spine     11.0
 set comb        3.0
-set combs       2
+set ms1_combs   2
+set ms2_combs   3
 set pocket      0.6
 set wall        2.6
 set well_out    0.5
@@ -182,16 +183,19 @@ proc path2 {args} {
 #  Switch with strapped fingers
 # ==============================================================================
 
-# Every source and drain strip carries met1 and met2 along its whole
-# finger. Met3 combs cross the fingers and take alternate strips, the even
-# ones (the generator's drains) to the west spine and the odd ones to the
-# east spine. Each strip meets only a few combs, because Magic's resistance
-# extraction turns every loop of strip and comb into a mesh between all
-# the finger terminals. The gates are joined by met1 bars above and below
-# the fingers and a met1 strap on the east side. Returns the spines' y
-# range and the strap's x.
-proc strap_switch {x y fingers finger_w half_w} {
-    global sd_pitch comb combs
+# Each source and drain strip keeps only the generator's own li and met1
+# along its finger, because full-length metal on neighbouring strips of
+# opposite terminals couples them 0.48 um apart over the whole finger.
+# Met3 combs cross the fingers and reach alternate strips through short
+# met1 and met2 stacks, the even strips (the generator's drains) from the
+# west spine and the odd ones from the east spine, so that each terminal is
+# strapped from its own side. Each strip meets only a few combs, because
+# Magic's resistance extraction turns every loop of strip and comb into a
+# mesh between all the finger terminals. The gates are joined by met1 bars
+# above and below the fingers and a met1 strap on the east side. Returns
+# the spines' y range and the strap's x.
+proc strap_switch {x y fingers finger_w half_w combs} {
+    global sd_pitch comb
     set half_l [expr {$finger_w / 2}]
     set pitch [expr {$finger_w / (2 * $combs)}]
     set bottom [expr {$y - $half_l + ($pitch - $comb) / 2}]
@@ -199,15 +203,7 @@ proc strap_switch {x y fingers finger_w half_w} {
     set spine_in [expr {$half_w + 0.45}]
     set last [expr {$fingers * $sd_pitch / 2}]
 
-    # met2 on every strip
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set xs [expr {$x + ($k - $fingers / 2.0) * $sd_pitch}]
-        rect metal1 [expr {$xs - 0.13}] [expr {$y - $half_l}] [expr {$xs + 0.13}] [expr {$y + $half_l}]
-        rect via1   [expr {$xs - 0.13}] [expr {$y - $half_l + 0.1}] [expr {$xs + 0.13}] [expr {$y + $half_l - 0.1}]
-        rect metal2 [expr {$xs - 0.14}] [expr {$y - $half_l}] [expr {$xs + 0.14}] [expr {$y + $half_l}]
-    }
-
-    # combs
+    # combs, each reaching its own strips through short via stacks
     for {set f 0} {$f < 2 * $combs} {incr f} {
         set y1 [expr {$bottom + $f * $pitch}]
         set y2 [expr {$y1 + $comb}]
@@ -218,6 +214,9 @@ proc strap_switch {x y fingers finger_w half_w} {
         }
         for {set k [expr {$f % 2}]} {$k <= $fingers} {incr k 2} {
             set xs [expr {$x + ($k - $fingers / 2.0) * $sd_pitch}]
+            rect metal1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
+            rect via1   [expr {$xs - 0.13}] [expr {$y1 + 0.1}] [expr {$xs + 0.13}] [expr {$y2 - 0.1}]
+            rect metal2 [expr {$xs - 0.14}] $y1 [expr {$xs + 0.14}] $y2
             rect via2 [expr {$xs - 0.14}] [expr {$y1 + 0.12}] [expr {$xs + 0.14}] [expr {$y2 - 0.12}]
         }
     }
@@ -279,9 +278,9 @@ tap_ring psd psc [expr {-$sub_x}] $sub_bottom $sub_x $sub_top 1
 # Fingers, combs and gate straps
 set ms1_fw [expr {double($ms1_w) / $ms1_nf}]
 set ms2_fw [expr {double($ms2_w) / $ms2_nf}]
-lassign [strap_switch 0 0 $ms1_nf $ms1_fw $ms1_hx] ms1_lo ms1_hi ms1_strap spine_in
-lassign [strap_switch 0 $ms2a_y $ms2_nf $ms2_fw $ms2_hx] ms2a_lo ms2a_hi ms2a_strap spine_in2
-lassign [strap_switch 0 $ms2b_y $ms2_nf $ms2_fw $ms2_hx] ms2b_lo ms2b_hi ms2b_strap spine_in2
+lassign [strap_switch 0 0 $ms1_nf $ms1_fw $ms1_hx $ms1_combs] ms1_lo ms1_hi ms1_strap spine_in
+lassign [strap_switch 0 $ms2a_y $ms2_nf $ms2_fw $ms2_hx $ms2_combs] ms2a_lo ms2a_hi ms2a_strap spine_in2
+lassign [strap_switch 0 $ms2b_y $ms2_nf $ms2_fw $ms2_hx $ms2_combs] ms2b_lo ms2b_hi ms2b_strap spine_in2
 
 # Spines: a and b across MS1, x and vss west of the stack, y along its east
 set spine_out [expr {$spine_in + $spine}]
@@ -290,10 +289,14 @@ rect metal3 $spine_in $ms1_lo $spine_out $ms1_hi
 rect metal3 [expr {-$spine_out}] $ms2a_lo [expr {-$spine_in2}] $ms2a_hi
 rect metal3 [expr {-$spine_out}] $ms2b_lo [expr {-$spine_in2}] $ms2b_hi
 set y_out [expr {$spine_in2 + $y_spine}]
-rect metal3 $spine_in2 $ms2b_lo $y_out $ms2a_hi
+
+# The y spine's met3 stops short of the substrate ring and only its met4
+# crosses it, which keeps the ring's met1 away from y.
+set y_m3_out [expr {$sub_x - 0.8}]
+rect metal3 $spine_in2 $ms2b_lo $y_m3_out $ms2a_hi
 rect metal4 [expr {$spine_in2 + 0.3}] [expr {$ms2b_lo + 0.3}] [expr {$y_out - 0.3}] [expr {$ms2a_hi - 0.3}]
 for {set yv [expr {$ms2b_lo + 0.6}]} {$yv < $ms2a_hi - 1.2} {set yv [expr {$yv + 4.0}]} {
-    rect via3 [expr {$spine_in2 + 0.6}] $yv [expr {$y_out - 0.6}] [expr {$yv + 2.0}]
+    rect via3 [expr {$spine_in2 + 0.6}] $yv [expr {$y_m3_out - 0.6}] [expr {$yv + 2.0}]
 }
 
 # vss spine down to the substrate ring
@@ -433,10 +436,13 @@ foreach {name yc strap} [list A $ms2a_y $ms2a_strap B $ms2b_y $ms2b_strap] {
 }
 path2 $col3 $vc_y(A) $col3 $vc_y(B)
 
-# RM from the y spine to vss, under the spine between RG2A and RG2B
+# RM from the y spine's met4 to vss, under the spine between RG2A and
+# RG2B. Its stack is 0.4 um square, because a smaller via3 box gets no cut
+# in the GDS.
 set rm_y [expr {$ms2a_y - 2.4 - $rm_reach - 1.86}]
 resistor RM $col2 $rm_y 0.35 $rm_l
-via_at metal3 $col2 [expr {$rm_y + $rm_reach}]
+set rm_top [expr {$rm_y + $rm_reach}]
+stack metal4 [expr {$col2 - 0.2}] [expr {$rm_top - 0.2}] [expr {$col2 + 0.2}] [expr {$rm_top + 0.2}]
 set rm_tie [expr {$rm_y - $rm_reach}]
 via_at metal2 $col2 $rm_tie
 via_at metal2 $sub_x $rm_tie
