@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout test signoff typical ci compensation crossings-record clean
+.PHONY: all netlist layout test signoff typical ci compensation crossings-record sideband-tenth sideband-tight clean
 
 all: netlist layout
 
@@ -61,6 +61,17 @@ crossings-record: netlist layout
 	signoff sim signoff/records/crossings_more.toml states sparams --corner $(RECORD_CORNERS) \
 	  -j $$(nproc) --out build/records/crossings > build/records/crossings.log 2>&1 || { cat build/records/crossings.log; exit 1; }
 	cat build/records/crossings/spec/table.md
+
+# Sideband transient at a tenth of the ripple, and with tight settings
+sideband-tenth: netlist layout
+	mkdir -p build/records
+	signoff sim signoff/atten.toml sideband_tran --corner tt --samples 0 --at ripple=0.003 \
+	  --out build/records/sideband_tenth | tee build/records/sideband_tenth.log
+
+sideband-tight: netlist layout
+	mkdir -p build/records
+	signoff sim signoff/records/sideband_tran_tight.toml sideband_tran_tight --corner tt --samples 0 \
+	  --out build/records/sideband_tight | tee build/records/sideband_tight.log
 
 ci: netlist layout test signoff
 

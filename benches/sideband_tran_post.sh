@@ -1,12 +1,12 @@
 #!/bin/bash
 # ==============================================================================
-#  sideband_tran_post.sh  transient ripple sideband against the S21 estimate
+#  sideband_tran_post.sh  two-copy transient sideband against the S21 estimate
 # ==============================================================================
 
 set -euo pipefail
 
-# Window of the transients in benches/sideband_tran.sp
-start=300e-9
+# Window of the transient in benches/sideband_tran.sp
+start=100e-9
 periods=1
 
 # S21 estimate
@@ -18,7 +18,7 @@ if [[ -z $estimate ]]; then
 fi
 echo "sideband_dbc = $estimate"
 
-# Transient sidebands and floor
+# Transient sideband and floor
 tclsh scripts/sideband_tran_post.tcl "$SIGNOFF_DIR/sideband_tran.raw" \
     --carrier 2e9 --ripple 1e6 --start "$start" --periods "$periods" \
     --estimate "$estimate"

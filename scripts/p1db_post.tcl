@@ -1,5 +1,5 @@
 # ==============================================================================
-#  p1db_post.tcl  input 1 dB compression point from a power sweep
+#  p1db_post.tcl  input compression point from a stepped power sweep
 # ==============================================================================
 
 set here [file dirname [file normalize [info script]]]
@@ -7,6 +7,17 @@ source [file join $here lib raw.tcl]
 source [file join $here lib metrics.tcl]
 
 set usage "p1db_post.tcl FILE.raw --carrier HZ --cycles K \[--vector NAME\]"
+
+# Fundamental amplitude (peak) over the window that ends at stop.
+proc window_amplitude {times values carrier cycles stop} {
+    set window [expr {$cycles / $carrier}]
+    set per_period [metrics::samples_per_period $times $carrier]
+    set count [expr {$per_period * $cycles}]
+    set step [expr {$window / $count}]
+    set start [expr {$stop - $window}]
+    set samples [metrics::resample $times $values $start $step $count]
+    metrics::magnitude [lindex [metrics::correlate $samples $start $step $carrier] 0]
+}
 
 proc main {arguments} {
     set options [metrics::parse_command_line $arguments {
@@ -20,36 +31,72 @@ proc main {arguments} {
     if {!($carrier > 0.0)} {
         error "carrier frequency must be positive"
     }
+    set window [expr {$cycles / $carrier}]
 
-    # gain per input power
-    set points {}
+    # waveform and sweep record
+    # ngspice writes the vectors made before the transient into a second
+    # plot (constants), so the record is found by its vector names.
+    set waveforms {}
+    set records {}
     foreach plot [raw::load [dict get $options file]] {
-        set pin [raw::constant $plot pin_dbm]
-        set source_peak [raw::constant $plot vsrc_peak]
-        if {!($source_peak > 0.0)} {
-            error "vsrc_peak must be positive in plot [raw::describe $plot]"
+        if {"time" in [dict get $plot names]} {
+            lappend waveforms $plot
         }
-        set times [raw::real $plot time]
-        set values [raw::real $plot $name]
-        metrics::check_time $times
+        if {"pin_dbm" in [dict get $plot names]} {
+            lappend records $plot
+        }
+    }
+    if {[llength $waveforms] != 1} {
+        error "one transient plot expected, found [llength $waveforms]"
+    }
+    if {[llength $records] != 1} {
+        error "one plot holding pin_dbm expected, found [llength $records]"
+    }
+    set waveform [lindex $waveforms 0]
+    set record [lindex $records 0]
+    set times [raw::real $waveform time]
+    set values [raw::real $waveform $name]
+    metrics::check_time $times
+    set pins  [raw::real $record pin_dbm]
+    set peaks [raw::real $record vsrc_peak]
+    set ends  [raw::real $record level_end]
+    set settle_db [raw::constant $record settle_db]
+    if {[llength $pins] != [llength $peaks] || [llength $pins] != [llength $ends]} {
+        error "pin_dbm, vsrc_peak and level_end differ in length\
+            ([llength $pins], [llength $peaks], [llength $ends])"
+    }
+    if {[llength $pins] < 2} {
+        error "at least two input powers needed, found [llength $pins]"
+    }
+    if {!($settle_db > 0.0)} {
+        error "settle_db must be positive, found $settle_db"
+    }
 
-        set window [expr {$cycles / $carrier}]
-        set per_period [metrics::samples_per_period $times $carrier]
-        set count [expr {$per_period * $cycles}]
-        set step [expr {$window / $count}]
-        set start [expr {[lindex $times end] - $window}]
-        set samples [metrics::resample $times $values $start $step $count]
-        set amplitude [metrics::magnitude [lindex [metrics::correlate $samples $start $step $carrier] 0]]
-        lappend points [list $pin [metrics::db20 [expr {$amplitude / ($source_peak / 2.0)}]]]
+    # settled gain per level
+    set points {}
+    set level_start [lindex $times 0]
+    foreach pin $pins peak $peaks stop $ends {
+        if {!($peak > 0.0)} {
+            error "vsrc_peak must be positive at $pin dBm"
+        }
+        if {$stop - 2.0 * $window < $level_start - 1e-6 * $window} {
+            error "level $pin dBm holds fewer than two windows"
+        }
+        set last [window_amplitude $times $values $carrier $cycles $stop]
+        set before [window_amplitude $times $values $carrier $cycles [expr {$stop - $window}]]
+        set change [expr {abs([metrics::db20 $last] - [metrics::db20 $before])}]
+        if {$change > $settle_db} {
+            error "level $pin dBm did not settle: [format %.4f $change] dB between its\
+                last two windows, more than $settle_db dB"
+        }
+        lappend points [list $pin [metrics::db20 [expr {$last / ($peak / 2.0)}]]]
+        set level_start $stop
     }
-    if {[llength $points] < 2} {
-        error "at least two input powers needed, found [llength $points]"
-    }
-    set points [lsort -real -index 0 $points]
+
     set previous ""
     foreach point $points {
-        if {$previous ne "" && [lindex $point 0] == $previous} {
-            error "input power $previous dBm appears more than once"
+        if {$previous ne "" && !([lindex $point 0] > $previous)} {
+            error "input powers do not rise level by level ($previous then [lindex $point 0] dBm)"
         }
         set previous [lindex $point 0]
     }
@@ -63,8 +110,9 @@ proc main {arguments} {
         if {$gain <= $target} {
             set p1db [metrics::crossing $pin_before $gain_before $pin $gain $target]
             return [list \
-                [metrics::figure p1db_dbm   $p1db] \
-                [metrics::figure gain_ss_db $gain_ss]]
+                [metrics::figure p1db_dbm        $p1db] \
+                [metrics::figure gain_ss_db      $gain_ss] \
+                [metrics::figure p1db_settle_db  $settle_db]]
         }
     }
     set highest [lindex $points end]

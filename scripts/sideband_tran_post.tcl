@@ -1,5 +1,5 @@
 # ==============================================================================
-#  sideband_tran_post.tcl  ripple sidebands from transient output spectra
+#  sideband_tran_post.tcl  ripple sidebands from two chain copies
 # ==============================================================================
 
 set here [file dirname [file normalize [info script]]]
@@ -7,12 +7,18 @@ source [file join $here lib raw.tcl]
 source [file join $here lib metrics.tcl]
 
 set usage "sideband_tran_post.tcl FILE.raw --carrier HZ --ripple HZ --start S\
-    --periods K \[--estimate DBC\] \[--vector NAME\]"
+    --periods K \[--estimate DBC\] \[--vector NAME\] \[--reference NAME\]"
 
-# Sidebands of one plot relative to its carrier, as {lower upper} ratios.
-proc sideband_ratios {plot name carrier ripple start periods} {
+# The floor is read at these multiples of the ripple frequency on either side
+# of the carrier, where the circuit puts nothing near the first sideband.
+set floor_orders {2 3}
+
+# Sidebands of the difference between the rippled and the clean copy, each
+# relative to the clean copy's carrier, as a dict of lower, upper and floor.
+proc difference_sidebands {plot rippled clean carrier ripple start periods} {
     set times [raw::real $plot time]
-    set values [raw::real $plot $name]
+    set rippled_values [raw::real $plot $rippled]
+    set clean_values [raw::real $plot $clean]
     metrics::check_time $times
 
     set window [expr {$periods / $ripple}]
@@ -25,59 +31,67 @@ proc sideband_ratios {plot name carrier ripple start periods} {
     set per_period [metrics::samples_per_period $times $carrier]
     set count [expr {$per_period * $whole}]
     set step [expr {$window / $count}]
-    set samples [metrics::resample $times $values $start $step $count]
+    set rippled_samples [metrics::resample $times $rippled_values $start $step $count]
+    set clean_samples [metrics::resample $times $clean_values $start $step $count]
+    set difference [lmap a $rippled_samples b $clean_samples {expr {$a - $b}}]
 
-    set bins [metrics::correlate $samples $start $step \
-        [list [expr {$carrier - $ripple}] $carrier [expr {$carrier + $ripple}]]]
-    lassign [lmap bin $bins {metrics::magnitude $bin}] lower center upper
-    if {$center == 0.0} {
-        error "no carrier in plot [raw::describe $plot]"
+    set reference [metrics::magnitude [lindex [metrics::correlate $clean_samples $start $step $carrier] 0]]
+    if {$reference == 0.0} {
+        error "no carrier in $clean"
     }
-    return [list [expr {$lower / $center}] [expr {$upper / $center}]]
+
+    # Bins are whole multiples of 1/window, so each is orthogonal to the others.
+    set frequencies [list [expr {$carrier - $ripple}] [expr {$carrier + $ripple}]]
+    foreach order $::floor_orders {
+        lappend frequencies [expr {$carrier - $order * $ripple}] [expr {$carrier + $order * $ripple}]
+    }
+    set ratios [lmap bin [metrics::correlate $difference $start $step $frequencies] {
+        expr {[metrics::magnitude $bin] / $reference}
+    }]
+    return [dict create \
+        lower [lindex $ratios 0] \
+        upper [lindex $ratios 1] \
+        floor [metrics::max_of [lrange $ratios 2 end]]]
 }
 
 proc main {arguments} {
     set options [metrics::parse_command_line $arguments {
-        --carrier  number ""
-        --ripple   number ""
-        --start    number ""
-        --periods  count  ""
-        --estimate number -
-        --vector   text   v(out)
+        --carrier   number ""
+        --ripple    number ""
+        --start     number ""
+        --periods   count  ""
+        --estimate  number -
+        --vector    text   v(out_rippled)
+        --reference text   v(out_clean)
     } $::usage]
-    set carrier [dict get $options --carrier]
-    set ripple  [dict get $options --ripple]
-    set start   [dict get $options --start]
-    set periods [dict get $options --periods]
-    set name    [string tolower [dict get $options --vector]]
-    if {!($ripple > 0.0) || !($carrier > $ripple)} {
-        error "need 0 < ripple frequency < carrier frequency"
+    set carrier   [dict get $options --carrier]
+    set ripple    [dict get $options --ripple]
+    set start     [dict get $options --start]
+    set periods   [dict get $options --periods]
+    set rippled   [string tolower [dict get $options --vector]]
+    set clean     [string tolower [dict get $options --reference]]
+    if {!($ripple > 0.0) || !($carrier > [lindex $::floor_orders end] * $ripple)} {
+        error "need 0 < ripple frequency < carrier frequency / [lindex $::floor_orders end]"
+    }
+    if {$rippled eq $clean} {
+        error "--vector and --reference name the same vector $rippled"
     }
 
-    # ripple and floor plots
+    # one transient with ripple
     set plots [raw::load [dict get $options file]]
-    if {[llength $plots] != 2} {
-        error "two plots expected (ripple and floor), found [llength $plots]"
+    if {[llength $plots] != 1} {
+        error "one transient plot expected, found [llength $plots]"
     }
-    set ripple_plots {}
-    set floor_plots {}
-    foreach plot $plots {
-        if {[raw::constant $plot ripple] == 0.0} {
-            lappend floor_plots $plot
-        } else {
-            lappend ripple_plots $plot
-        }
-    }
-    if {[llength $ripple_plots] != 1 || [llength $floor_plots] != 1} {
-        error "one plot with ripple 0 and one with nonzero ripple expected"
+    set plot [lindex $plots 0]
+    if {!([raw::constant $plot ripple] > 0.0)} {
+        error "ripple amplitude is [raw::constant $plot ripple], not positive"
     }
 
-    set setup [list $name $carrier $ripple $start $periods]
-    lassign [sideband_ratios [lindex $ripple_plots 0] {*}$setup] lower upper
-    lassign [sideband_ratios [lindex $floor_plots 0] {*}$setup] floor_lower floor_upper
-
+    set sides [difference_sidebands $plot $rippled $clean $carrier $ripple $start $periods]
+    set lower [dict get $sides lower]
+    set upper [dict get $sides upper]
     set tran  [metrics::db20_clipped [expr {max($lower, $upper)}]]
-    set floor [metrics::db20_clipped [expr {max($floor_lower, $floor_upper)}]]
+    set floor [metrics::db20_clipped [dict get $sides floor]]
     set lines {}
     lappend lines [metrics::figure sideband_tran_dbc  $tran]
     lappend lines [metrics::figure sideband_lower_dbc [metrics::db20_clipped $lower]]

@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 source [file join [file dirname [file normalize [info script]]] .. cases meas support.tcl]
+source [file join $support::cases sweepgen.tcl]
 
 # ------------------------------------------------------------------------------
 #  Good inputs, one per script
@@ -35,23 +36,20 @@ proc sideband_input {} {
 
 proc sideband_tran_input {} {
     set times [rawgen::time_axis 0.0 10e-12 2501]
-    set plots {}
-    foreach ripple {0.03 0.0} side {1e-3 1e-5} {
-        set values [rawgen::two_tone_am $times 0.4 1e9 1e8 $side $side]
-        lappend plots [rawgen::tran_plot $times v(out) $values [dict create ripple $ripple]]
-    }
-    rawgen::write [support::path sideband_tran.raw] $plots
+    set rippled [rawgen::two_tone_am $times 0.4 1e9 1e8 1e-3 1e-3]
+    set clean [rawgen::two_tone_am $times 0.4 1e9 1e8 0.0 0.0]
+    set vectors [list [list time time $times] [list v(out_rippled) voltage $rippled] \
+        [list v(out_clean) voltage $clean] [list ripple notype [lrepeat 2501 0.03]]]
+    set plot [dict create plotname "Transient Analysis" flags real vectors $vectors]
+    rawgen::write [support::path sideband_tran.raw] [list $plot]
+}
+
+proc p1db_cubic {x} {
+    expr {0.5 * $x - 0.29 * $x * $x * $x}
 }
 
 proc p1db_input {} {
-    set times [rawgen::time_axis 0.0 10e-12 601]
-    set plots {}
-    foreach pin {-20 -10 -5 0 2 4 6 8} {
-        set peak [rawgen::source_peak $pin]
-        set values [rawgen::cubic_stage $times $peak 1e9 0.5 0.29]
-        lappend plots [rawgen::tran_plot $times v(out) $values [dict create pin_dbm $pin vsrc_peak $peak]]
-    }
-    rawgen::write [support::path p1db.raw] $plots
+    sweepgen::write [support::path p1db.raw] {-20 -10 -5 0 2 4 6 8} p1db_cubic
 }
 
 proc settle_input {} {
