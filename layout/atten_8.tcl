@@ -9,10 +9,10 @@ set ms1_nf      8
 set ms2_w       640
 set ms2_nf      8
 set r1_units    6
-set r1_l        1.106
+set r1_l        0.940
 set r2_units    4
-set r2_l        1.824
-set cc_side     12.29
+set r2_l        1.500
+set cc_side     18.26
 set rg_l        2.25
 set rb_l        20.56
 set rm_l        20.56

@@ -91,14 +91,14 @@ C {devices/iopin.sym} -1100 -810 0 0 {name=p4 lab=vss}
 C {devices/lab_pin.sym} 0 -680 0 1 {name=l5 sig_type=std_logic lab=rf}
 C {sky130_fd_pr/res_high_po.sym} -140 -520 0 0 {name=R2
 W=5.73
-L=2.010
+L=2.155
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -520 0 0 {name=CC
 model=cap_mim_m3_1
-W=4.85
-L=4.85
+W=3.39
+L=3.39
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -520 0 0 {name=l6 sig_type=std_logic lab=vss}

@@ -175,14 +175,14 @@ C {devices/lab_pin.sym} 140 -880 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -880 0 1 {name=l19 sig_type=std_logic lab=dnw}
 C {sky130_fd_pr/res_high_po.sym} -140 -290 0 0 {name=R2
 W=5.73
-L=2.100
+L=1.970
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -290 0 0 {name=CC
 model=cap_mim_m3_1
-W=4.30
-L=4.30
+W=2.98
+L=2.98
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -290 0 0 {name=l20 sig_type=std_logic lab=vss}

@@ -121,13 +121,13 @@ C {devices/iopin.sym} -1100 -780 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -1100 -750 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -320 -700 1 0 {name=R1A[9:0]
 W=5.73
-L=0.795
+L=0.695
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 320 -700 1 0 {name=R1B[9:0]
 W=5.73
-L=0.795
+L=0.695
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -176,14 +176,14 @@ C {devices/lab_pin.sym} 140 -880 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -880 0 1 {name=l19 sig_type=std_logic lab=dnw}
 C {sky130_fd_pr/res_high_po.sym} -140 -290 0 0 {name=R2[1:0]
 W=5.73
-L=1.965
+L=1.775
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -290 0 0 {name=CC
 model=cap_mim_m3_1
-W=5.80
-L=5.80
+W=5.59
+L=5.59
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -290 0 0 {name=l20 sig_type=std_logic lab=vss}

@@ -113,13 +113,13 @@ C {devices/iopin.sym} -1100 -660 0 0 {name=p9 lab=b2b}
 C {devices/iopin.sym} -1100 -630 0 0 {name=p10 lab=dnw}
 C {sky130_fd_pr/res_high_po.sym} -320 -700 1 0 {name=R1A[5:0]
 W=5.73
-L=1.106
+L=0.940
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 320 -700 1 0 {name=R1B[5:0]
 W=5.73
-L=1.106
+L=0.940
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -162,14 +162,14 @@ C {devices/lab_wire.sym} 200 -1000 0 0 {name=l17 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 140 -880 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -140 -290 0 0 {name=R2[3:0]
 W=5.73
-L=1.824
+L=1.500
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -290 0 0 {name=CC
 model=cap_mim_m3_1
-W=12.29
-L=12.29
+W=18.26
+L=18.26
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -290 0 0 {name=l20 sig_type=std_logic lab=vss}
