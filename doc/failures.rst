@@ -208,3 +208,26 @@ states bench 151 s against 11 s. Matrix factoring took two thirds of the
 time. KLU cut the transient to 11.6 s, and every configuration now sets
 it; its S-parameters agree with the default solver to the fourth digit
 once the body diodes of section 8 are entered as they now are.
+
+12. Pads on the extracted atten_8
+=================================
+
+With the drawn atten_8 in the chain, the extraction added about 0.5 ohm
+to MS1's path, 2.7 ohm of contact resistance at each resistor terminal,
+and wiring capacitance across the switches (110 fF across MS1 and 175 to
+212 fF across each half of the stack in the first drawing). At tt the
+8 dB bit fell 0.28 dB and the 16 dB bit 0.71 dB short at 2 GHz, the 16 dB
+bit led the reference state by 10.8 degrees, and the chain gave 0.85 dB
+of RMS error and 17.4 degrees (sparams bench, extracted atten_8).
+
+The strapping was redrawn with the generator's finger metal and short
+stacks under the combs, which left 67 fF across MS1 and 107 and 137 fF
+across the stack halves. The finger strips of opposite terminals sit
+0.48 um apart along 8 fingers of 50 and 80 um, so about 58 fF and 93 fF
+of that is the generator's own strips. Every section's R1, R2 and CC was
+then re-centred on the extraction from the linear model of section 9, in
+two steps, with the five corners held first and the crossings second.
+CC of atten_8 grew to 18.26 um square. The five corners then give at most
+0.477 dB and 4.79 degrees (ss_cold), while the crossings give 0.831 dB
+and 8.02 degrees at ss_hot_plow and 0.912 dB and 9.25 degrees at
+ff_cold_phigh (run "centre-extracted").
