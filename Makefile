@@ -4,7 +4,7 @@
 
 SHELL   := bash
 CONFIGS := signoff/atten.toml signoff/atten_core.toml signoff/crossings.toml
-BENCHES := states sparams p1db sideband sideband_tran iq settle
+TYPICAL_BENCHES := states sparams p1db sideband iq settle
 RECORD_CORNERS := ss_cold_plow,ff_hot_phigh,ff_cold_lowv,ss_hot_highv_plow
 SCHEMATICS := $(wildcard xschem/*.sch)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
@@ -44,10 +44,12 @@ signoff: netlist layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Main job: every bench on the chain at typical, the results table
+# Main job: the chain at typical, the results table
+# The sideband transient (about 9 CPU-minutes) runs in CI and in the
+# sideband targets, not here.
 typical: netlist layout
 	mkdir -p build/records
-	signoff sim signoff/atten.toml $(BENCHES) --corner tt --samples 0 -j $$(nproc) \
+	signoff sim signoff/atten.toml $(TYPICAL_BENCHES) --corner tt --samples 0 -j $$(nproc) \
 	  --out build/typical > build/records/typical.log 2>&1 || { cat build/records/typical.log; exit 1; }
 	cat build/typical/spec/table.md
 

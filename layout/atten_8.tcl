@@ -16,8 +16,8 @@ set cc_side     18.26
 set rg_l        2.25
 set rb_l        20.56
 set rm_l        20.56
-set rdnw_l      214.4
-set rdnw_units  4
+set rdnw_l      26.8
+set rdnw_units  2
 
 # Wiring in um
 set rf_width    6.4

@@ -35,8 +35,8 @@ T {The kit's pw2dn model divides its series resistance by the area, which leaves
 T {1e-12 ohm and turns solver rounding into body current. The capacitance is unchanged.} 460 395 0 0 0.25 0.25 {}
 T {RM holds the stack middle node at DC ground.} 460 150 0 0 0.25 0.25 {}
 T {Deep n-well bias} 1740 -720 0 0 0.5 0.5 {layer=4}
-T {RDNW ties the deep n-well to vdd. Its high value} 2000 -640 0 0 0.25 0.25 {}
-T {keeps supply ripple off the switch bodies.} 2000 -615 0 0 0.25 0.25 {}
+T {RDNW ties the deep n-well to vdd. At about 25 kohm it puts the well's pole} 2000 -640 0 0 0.25 0.25 {}
+T {above the 1 MHz supply ripple, so the well follows the ripple as the S21 estimate assumes.} 2000 -615 0 0 0.25 0.25 {}
 T {DDNW is a junction estimate of the deep n-well.} 2000 -410 0 0 0.25 0.25 {}
 N -370 -700 -350 -700 {lab=a}
 N 350 -700 370 -700 {lab=b}
@@ -270,7 +270,7 @@ mult=1}
 C {devices/lab_pin.sym} 60 220 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1800 -600 0 0 {name=RDNW
 W=0.35
-L=214.4
+L=26.8
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -36,8 +36,8 @@ T {The bodies b1, b2a, b2b and the deep n-well dnw are ports. Their well junctio
 T {sit in atten_8_wells beside each instance, because Magic extracts none.} 460 345 0 0 0.25 0.25 {}
 T {RM holds the stack middle node at DC ground.} 460 150 0 0 0.25 0.25 {}
 T {Deep n-well bias} 1740 -720 0 0 0.5 0.5 {layer=4}
-T {RDNW ties the deep n-well to vdd. Its high value} 2000 -640 0 0 0.25 0.25 {}
-T {keeps supply ripple off the switch bodies.} 2000 -615 0 0 0.25 0.25 {}
+T {RDNW ties the deep n-well to vdd. At about 25 kohm it puts the well's pole} 2000 -640 0 0 0.25 0.25 {}
+T {above the 1 MHz supply ripple, so the well follows the ripple as the S21 estimate assumes.} 2000 -615 0 0 0.25 0.25 {}
 N -370 -700 -350 -700 {lab=a}
 N 350 -700 370 -700 {lab=b}
 N -320 -740 -320 -720 {lab=vss}
@@ -245,7 +245,7 @@ mult=1}
 C {devices/lab_pin.sym} 60 220 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1800 -600 0 0 {name=RDNW
 W=0.35
-L=214.4
+L=26.8
 model=res_high_po
 spiceprefix=X
 mult=1}
