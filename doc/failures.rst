@@ -50,47 +50,49 @@ its supply node supply, so the constant vector vdd keeps its name.
 6. Compression sweep stops at ss_cold
 =====================================
 
-At ss_cold the p1db bench stops with "Timestep too small" on the body node
-of MS1 in the 2 dB section, early in one of the high-drive transients, so
-input_p1db has no figure there. The other four corners give 19.1 to
-20.7 dBm (p1db bench, one run per corner, schematic). Gear integration,
-tried once at ss_cold, had not finished the sweep after more than ten
-minutes of CPU time. A tone that rises over 2 ns, in place of the full
-sine at t = 0, stopped the same +24 dBm run at 3.8 ns on the body node of
-MS1 in the 8 dB section, and was not kept. The sweep up to +22 dBm
-completes at ss_cold. The row stands in signoff/pending until the sweep
-converges at ss_cold (attempts 1 and 2).
+At ss_cold the fixed sweep of the first p1db bench stopped with "Timestep
+too small" on the body node of MS1 in the 2 dB section at +24 dBm, so
+input_p1db had no figure there (attempts 1 and 2: gear over the whole
+sweep, which had not finished after ten CPU-minutes, and a tone rising
+over 2 ns, which stopped at 3.8 ns on the 8 dB section's MS1 body).
+Trapezoidal steps still stop near +16 dBm there.
 
-The wells and the deep n-well self-bias at high drive over tens of ns. At
-ss_hot, from +18 to +22 dBm, the gain still falls by about 0.06 dB every
-5 ns after the 30 ns wait, so the P1dB figures may read 0.3 to 0.5 dB
-high. The margin to the +5 dBm limit is far larger.
+The bench is now one gear transient in which the level steps up between
+windows through a B-source envelope behind 50 ohm. Each level runs in
+5 ns windows until the output changes by less than 0.005 dB between two
+windows (at most 60 windows), the post script checks that the last two
+windows of every level agree within p1db_settle_db = 0.01 dB, and the
+sweep stops at the first level compressed by 1 dB or more (at most 18
+levels). On the first drawn atten_8 it gave 20.81 to 22.01 dBm over the
+five corners, and a halved step moved the tt figure by 0.01 dB.
 
 7. Cost and floor of the confirming sideband transient
 ======================================================
 
-The plan budgeted 4 CPU-minutes for sideband_tran. A whole ripple period
-at 1/64 of a carrier period needs about 170,000 steps, and each transient
-holds about 437,000 points over 1.3 us. The floor of the no-ripple run is
-set by the integration, not by the circuit:
+The first bench ran one copy of the chain at a 1/64 carrier-period step
+with gear and reltol = 1e-5 for 46 CPU-minutes, and gave -61.9 dBc with
+ripple and -61.4 dBc without, against the S21 estimate of -71.0 dBc
+(attempt 1). Most of that floor was the body current of section 8: with
+the p-well diodes entered as they now are, the same single-copy deck
+gives a floor near -167 dBc.
 
-- With trapezoidal integration the wells and the deep n-well drift by
-  millivolts, and the floor is near -58 dBc.
-- With gear and reltol = 1e-4 the floor is near -45 dBc.
-- With gear and reltol = 1e-5 (the bench as it stands) the step count
-  doubles after about 250 ns and the carrier envelope jitters by 0.02 to
-  0.04 dB. At tt the ripple run gives -61.9 dBc and the no-ripple run
-  -61.4 dBc, against the S21 estimate of -71.0 dBc, in 46 CPU-minutes.
-- With gear and reltol = 1e-6, tried on an earlier copy of the cells, each
-  transient took about 22 CPU-minutes and the no-ripple run still drifted
-  by 0.012 dB over about 700 ns, within 2 dB of the estimate.
+The bench now holds two copies of the chain, one on the rippled supply and
+one on a clean supply, each with its own 50 ohm source and load, and takes
+the sideband from the difference of their outputs over one ripple period
+after 100 ns. The floor is the same correlation at two and three times the
+ripple frequency from the carrier. The step is fixed at 1/32 of a carrier
+period with gear, reltol = 1e-3 and trtol = 1e4. On the schematic chain it
+read 1.98 dB under the estimate in 1.5 CPU-minutes, against 2.05 dB for
+the same deck at the tight settings (gear, reltol = 1e-5, 1/64 step,
+5.7 CPU-minutes), and at a tenth of the ripple the sideband fell by
+exactly 20.0 dB (attempt 2).
 
-The transient therefore resolves neither the sideband nor its floor, and
-the row stands in signoff/pending as attempt 1. The S21 estimate, which
-gates supply_sideband, is -68.1 to -74.9 dBc over the five corners. The
-next attempt needs a settled start (the deep n-well network of about
-200 kohm settles over hundreds of ns) and a floor at least 20 dB under the
-estimate before its figure counts.
+With the drawn atten_8 the transient read 4.21 dB under the estimate
+(attempt 3). The estimate is quasi-static, while each deep n-well followed
+the 1 MHz ripple only through its tie of about 195 kohm. With the ties at
+about 25 kohm the transient agrees with the estimate within 0.12 dB
+(-77.49 against -77.62 dBc, floor -116.9 dBc, extracted atten_8, tt), and
+the sheets and the layout now carry that value.
 
 8. Settling of state 31 depends on the integration
 ==================================================
