@@ -23,9 +23,15 @@ state pin into a complementary pair.
 Every switch is an nfet_01v8 with a gate resistor and a body resistor in an
 isolated p-well, and every shunt arm is a stack of two switches with a
 resistor from the middle node to VSS. Resistors are res_high_po and
-capacitors cap_mim_m3_1. The leaf cells are xschem schematics in xschem/
-(drawn by scripts/draw_schematics.py), and the levels above them are SPICE
-in spice/.
+capacitors cap_mim_m3_1. The leaf cells are xschem schematics in xschem/,
+edited in xschem, with the reason for each size beside its device, and the
+levels above them are SPICE in spice/.
+
+The 8 dB section (atten_8, also both halves of the 16 dB bit) and the
+driver (atten_drv) are drawn by the Magic Tcl scripts in layout/, and every
+bench simulates their extraction, atten_8 with wire resistance. The well
+junctions of atten_8, which Magic does not extract, sit in atten_8_wells
+beside each instance. The inductors and the other sections stay schematic.
 
 The pins are listed in the following table.
 
