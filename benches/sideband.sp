@@ -5,6 +5,10 @@ sideband: supply-ripple sideband of the 16 dB state from S21
 
 .include ../spice/atten_top.spice
 
+* The three S21 differ by about 1e-4. KLU leaves noise of that size in the
+* extracted chain's S21, so this bench uses the sparse solver.
+.options sparse
+
 .param vdd=1.8
 .param ripple=0
 

@@ -11,6 +11,11 @@ sideband_tran: supply-ripple sideband of the 16 dB state, S21 estimate and two-c
 * that only convergence cuts shorten it.
 .options method=gear reltol=1e-3 trtol=1e4
 
+* The three S21 of the estimate differ by about 1e-4. KLU leaves noise of
+* that size in the extracted chain's S21, so this deck uses the sparse
+* solver, at about three times KLU's CPU time for the transient.
+.options sparse
+
 .param vdd=1.8
 .param ripple=0.03
 .param side=0

@@ -77,47 +77,73 @@ is listed in signoff/pending.
 
 ## 3. Use
 
-The main job runs every bench on the whole chain at the typical corner and
-prints its figures:
+The main job runs the states, sparams, p1db, sideband, iq and settle
+benches on the whole chain at the typical corner, in parallel, and prints
+the results table. The sideband transient takes about 9 CPU-minutes on its
+own and runs in CI and in the sideband targets below.
 
     make typical
 
-The test command builds the netlists from the schematics, runs the
-measurement tests and then `signoff run` on each configuration in
-signoff/:
+The test command builds the netlists from the schematics and the layouts
+from their scripts, runs the tests (tests/run_tests.tcl, whose last line
+is "N passed, N failed") and then `signoff run` on signoff/atten.toml,
+signoff/atten_core.toml and signoff/crossings.toml, and prints
+signoff/pending:
 
     make ci
 
-`.ci/run` installs what is missing and runs `make ci`.
+`.ci/run` installs what is missing and runs `make ci`. The records that are
+too long for CI are make targets, listed in the following table. Their
+results are recorded in doc/failures.rst.
+
+| Target | What it runs |
+|--------|--------------|
+| make crossings-record | states and sparams at four more crossings (signoff/records/crossings_more.toml) |
+| make sideband-tenth | the sideband transient at a tenth of the ripple, whose sideband must fall by 20 dB |
+| make sideband-tight | the sideband transient at tight settings (gear, reltol 1e-5, 1/64 carrier-period step) |
+| make compensation | the 16 dB bit's added phase with and without the Cc of atten_8, schematic, tt |
+| make layout | build/layout/atten_8.gds and atten_drv.gds from layout/ |
+
+doc/atten_8.png and doc/atten_drv.png are rendered from those GDS files by
+`$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds CELL doc/CELL.png`.
 
 ## 4. Tools
 
-The project needs ngspice 45, xschem, tclsh with tcllib, GNU make, the
-SKY130 PDK under $PDK_ROOT, and the sign-off command `signoff`. signoff
-judges every row of signoff/atten.toml, which includes the locked
-specification rows in signoff/atten.limits.toml. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in signoff/pending with its reason.
+The project needs ngspice 45, xschem, Magic, tclsh with tcllib, GNU make,
+the SKY130 PDK under $PDK_ROOT, KLayout's Python module for the layout
+plots, and the sign-off command `signoff`. signoff judges every row of the
+three configurations in signoff/, which include the locked rows in
+signoff/*.limits.toml, checks DRC and LVS of the drawn cells and extracts
+them. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending
+with its reason.
 
 ## 5. Design notes
 
 The first design figure is the phase compensation of the 16 dB bit. The
-largest added phase of state 32 against the reference state, from 1 to
-3 GHz at tt on the schematic, is 0.80 degrees with Cc and 12.39 degrees
-with the Cc of atten_8 taken out (run `make compensation`). The section
-phase equations and the sizing of every Cc are derived in
-xschem/sections.rst.
+section phase equations and the sizing of every Cc are derived in
+xschem/sections.rst, and `make compensation` shows the 16 dB bit with and
+without the Cc of atten_8 (schematic, tt).
 
-The pads were centred in the whole chain, with its inductors and estimated
-wire loads, on the mean of the bit errors at ss_hot and ff_cold, and each
-Cc on the middle of its bit's phase range over the five corners. The
-estimated wire loads (atten_wire and the control-line capacitors in
-spice/) stand in for layout until the core is drawn.
+The pads and every Cc were centred on the chain with the extracted
+atten_8, from a linear model of all 64 states at the five corners and the
+three crossings, with the five corners held first (doc/failures.rst
+sections 9 and 12). The drawn atten_8 carries about 67 fF of wiring
+across MS1 and 107 to 137 fF across each half of its stack, so its Cc is
+18.26 um square.
 
-The supply sideband from the S21 estimate is -68.1 to -74.9 dBc over the
-corners. The confirming transient at tt does not resolve it yet, because
-its no-ripple floor (-61.4 dBc) lies at the level of the ripple run
-(-61.9 dBc) (doc/failures.rst, section 7).
+At the crossings the chain misses rms_error and added_phase. The step of
+a switched T section follows the switch on resistance, which does not
+scale with the passives, and the lag of Cc scales with R1 times Cc while
+the lead it cancels does not. Three recorded attempts (re-centring over
+every corner, a narrower stack, a wider stack and switch) showed the trade
+of on resistance against off capacitance in nfet_01v8, so both rows stand
+in signoff/pending with their figures.
+
+The deep n-well of every section is tied to VDD through about 25 kohm, so
+that it follows the 1 MHz supply ripple as the S21 estimate assumes. With
+the first value of about 195 kohm the confirming transient read 4.2 dB
+under the estimate.
 
 ## 6. Documents
 
@@ -126,4 +152,5 @@ its no-ripple floor (-61.4 dBc) lies at the level of the ripple run
 | xschem/sections.rst | phase equations of the sections and the sizing of Cc |
 | doc/design_review.rst | review findings of the plan and the benches that cover them |
 | doc/failures.rst | design failures met, with cause and fix |
+| doc/atten_8.png, doc/atten_drv.png | the drawn cells |
 | signoff/pending | every row or part not met or not built yet |
