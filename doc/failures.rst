@@ -233,3 +233,20 @@ CC of atten_8 grew to 18.26 um square. The five corners then give at most
 0.477 dB and 4.79 degrees (ss_cold), while the crossings give 0.831 dB
 and 8.02 degrees at ss_hot_plow and 0.912 dB and 9.25 degrees at
 ff_cold_phigh (run "centre-extracted").
+
+13. KLU noise in the sideband estimate
+======================================
+
+The first whole run with KLU everywhere (run "ci-1b6dea5") failed
+supply_sideband_transient with 6.66 dB: the transient read -77.47 dBc,
+but the S21 estimate read -70.81 dBc, and the sideband bench gave -62.2 to
+-78.0 dBc over the corners. The three S21 of the estimate differ by about
+1e-4, and with the extracted chain KLU's S21 carried noise of that size
+(at tt the middle point's phase lay 0.035 and 0.1 degrees off the line
+through the outer two). Tighter operating-point tolerances did not help,
+and ff_cold's operating point then failed, nor did a larger pivot
+threshold, and `option sparse` in .control does not change the solver
+once the circuit is loaded. The sideband and sideband_tran decks now set
+`.options sparse`, which gives monotonic S21 at every corner (-75.97 to
+-78.27 dBc) and a transient within 0.16 dB of the estimate (run
+"ci-49ed536"), at about twice the transient's CPU time.

@@ -46,34 +46,68 @@ The pins are listed in the following table.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` in a fresh clone of
-commit 917f978 on 2026-12-23 (run "ci-917f978"), which ended in SIGNOFF
-OPEN. Every figure is from the schematic (no layout is drawn yet), and the
-worst value over the corners that the row covers is given with its corner.
+commit 49ed536 on 2026-12-23 (run "ci-49ed536"), which ended with
+atten_core signed off (SIGNOFF PASS) and atten and crossings at SIGNOFF
+OPEN. atten_8 and atten_drv are simulated from their extraction (atten_8
+with wire resistance), and the other sections and the inductors from the
+schematic, so every chain figure below is of that mixed view, named
+"extracted core". The worst value over the corners that the row covers is
+given with its corner.
 
-| Row | Limit | Worst | Corner | Status |
-|-----|-------|-------|--------|--------|
-| function_tt, smallest step at 2 GHz | >= 0.1 dB | 0.445 dB | tt | met |
-| function, smallest step at 2 GHz | >= 0.1 dB | 0.246 dB | ff_hot | met |
-| insertion_loss, reference state | <= 6.0 dB | 3.10 dB | ss_hot | met |
-| rms_error, 63 states, 1 to 3 GHz | <= 0.6 dB | 0.491 dB | ss_hot | met |
-| rms_error_mismatch, 10 samples | <= 0.6 dB | 0.299 dB | tt sample 3 | met |
-| added_phase | <= 6.0 deg | 3.25 deg | ss_cold | met |
-| input_match, worst \|S11\| | < -10 dB | -13.70 dB | ff_cold | met |
-| output_match, worst \|S22\| | < -10 dB | -12.51 dB | ss_hot | met |
-| input_p1db, reference state, 2 GHz | >= +5 dBm | +19.10 dBm | ss_hot | pending, no figure at ss_cold |
-| input_p1db_stretch | >= +8 dBm | +19.10 dBm | ss_hot | stretch, no figure at ss_cold |
-| supply_sideband, S21 estimate | <= -50 dBc | -68.14 dBc | ss_hot | met |
-| supply_sideband_transient | <= 3 dB | 9.07 dB | tt | pending, floor -61.4 dBc |
-| quiescent_current | <= 1 uA | 0.0026 uA | tt | met |
-| settling_stretch | <= 40 ns | 36.0 ns | tt | stretch, met |
-| model_agreement | <= 0.2 dB | none | none | pending, model not built |
+| Configuration | Row | Limit | Worst | Corner | View | Status |
+|---------------|-----|-------|-------|--------|------|--------|
+| atten | function_tt, smallest step at 2 GHz | >= 0.1 dB | 0.372 dB | tt | extracted core | met |
+| atten | function, smallest step at 2 GHz | >= 0.1 dB | 0.325 dB | ss_hot | extracted core | met |
+| atten | insertion_loss, reference state | <= 6.0 dB | 3.79 dB | ss_hot | extracted core | met |
+| atten | rms_error, 63 states, 1 to 3 GHz | <= 0.6 dB | 0.485 dB | ss_cold | extracted core | met |
+| atten | rms_error_mismatch, 10 samples | <= 0.6 dB | 0.164 dB | tt sample 9 | extracted core | met |
+| atten | added_phase | <= 6.0 deg | 4.76 deg | ss_cold | extracted core | met |
+| atten | input_match, worst \|S11\| | < -10 dB | -11.74 dB | ff_cold | extracted core | met |
+| atten | output_match, worst \|S22\| | < -10 dB | -10.98 dB | ss_hot | extracted core | met |
+| atten | input_p1db, reference state, 2 GHz | >= +5 dBm | +20.56 dBm | ss_cold | extracted core | met |
+| atten | input_p1db_stretch | >= +8 dBm | +20.56 dBm | ss_cold | extracted core | stretch, met |
+| atten | supply_sideband, S21 estimate | <= -50 dBc | -75.97 dBc | ss_hot | extracted core | met |
+| atten | supply_sideband_transient | <= 3 dB | 0.16 dB | tt | extracted core | met, floor -117.1 dBc |
+| atten | quiescent_current | <= 1 uA | 0.0026 uA | tt | extracted core | met |
+| atten | settling_stretch | <= 40 ns | 35.5 ns | ss_cold | extracted core | stretch, met |
+| atten | model_agreement | <= 0.2 dB | none | none | model | pending, model not built |
+| atten_core | section_function, atten_8 step at 2 GHz | 7.6 to 8.4 dB | 7.90 to 8.14 dB | ff_hot, ff_cold | extracted | met |
+| atten_core | driver_function, rail error 40 ns after each edge | <= 10 % | 7.97 % | ss_cold | extracted | met |
+| crossings | function | >= 0.1 dB | 0.353 dB | ff_cold_phigh | extracted core | met |
+| crossings | insertion_loss | <= 6.0 dB | 3.76 dB | ss_hot_plow | extracted core | met |
+| crossings | rms_error | <= 0.6 dB | 0.920 dB | ff_cold_phigh | extracted core | pending, 0.821 dB at ss_hot_plow |
+| crossings | added_phase | <= 6.0 deg | 9.24 deg | ff_cold_phigh | extracted core | pending, 8.00 deg at ss_hot_plow |
+| crossings | input_match | < -10 dB | -12.55 dB | ff_cold_phigh | extracted core | met |
+| crossings | output_match | < -10 dB | -11.81 dB | ss_hot_plow | extracted core | met |
 
-Both planted faults were caught in that run (the 8 dB section without Cc
-fails added_phase, and the 2 dB driver with swapped outputs fails
-function). The measurement tests gave 189 passed, 0 failed. The whole run
-took about 49 minutes on 8 cores, of which the sideband_tran bench alone
-took about 47, so CI is over its 30-minute aim. What is open, and why,
-is listed in signoff/pending.
+The measurement tests gave 213 passed, 0 failed. The planted faults were all caught: the
+4 dB section's Cc entered ten times too wide fails added_phase, the 2 dB
+driver with swapped outputs fails function, and atten_8's layout script
+without its MIM fails LVS. What is open, and why, is listed in
+signoff/pending.
+
+The whole run took 26 minutes (1574 s) on 8 cores. The CPU time of one run of each
+bench, on the extracted core, is given in the following table (wall time
+of each run in that CI run, one thread each, with the other runs in
+parallel).
+
+| Bench | Runs in CI | Time of one run |
+|-------|------------|-----------------|
+| states | 5 corners, and 5 more for a fault | 42 s |
+| sparams | 5 corners and 10 mismatch samples, and 5 more for a fault | 42 s |
+| p1db | 5 corners | 131 s |
+| sideband | 5 corners | 3 s |
+| sideband_tran | tt | 1158 s |
+| iq | tt | 22 s |
+| settle | 5 corners | 123 s |
+| section (atten_core) | 5 corners | 1 s, after the extraction of about 25 s |
+| driver (atten_core) | 5 corners | 13 s |
+| states and sparams (crossings) | 3 corners each | 69 s for the six runs |
+
+The sideband transient takes most of the run. It uses the sparse solver,
+at about twice KLU's time (585 s in an earlier run on KLU), because KLU
+leaves noise of the size of the S21 differences in the estimate
+(doc/failures.rst section 13).
 
 ## 3. Use
 
