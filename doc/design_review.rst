@@ -39,9 +39,9 @@ against it. The findings and their coverage are listed below.
 | C3  | input_p1db has no figure at ss_cold, and every level is read while the wells still drift | medium | The sweep stops once compression passes 1 dB, and each level is read from a settled envelope whose criterion is printed | p1db bench, rows input_p1db and input_p1db_stretch at the five corners |
 | C4  | The leaf sheets were written by a script that held their sizes and reasons | medium | The script was removed; the sheets are the source, with the reason for each size as text beside its device | reading the sheets in xschem/ |
 | C5  | After the 32 to 31 edge the envelope sits 0.13 dB off for about 24 ns, and settle_ns moves 10 to 15 ns with the integration method | medium | The tail was numerical: the kit's pw2dn diode keeps about 1e-12 ohm of series resistance at the drawn area, so every p-well diode is entered with area 1e-6 and its area moved into the perimeter (doc/failures.rst section 8) | settle bench at the five corners; the halved step (--at max_step=6.25p) gave the same settle_ns at every corner on the schematic |
-| C6  | make typical also ran the 46-minute transient | low | make typical runs every bench at tt in parallel and prints the results table | timing of make typical in the README |
+| C6  | make typical also ran the 46-minute transient | low | make typical runs every bench but the sideband transient at tt in parallel and prints the results table | make typical took 1 minute 43 s on 8 cores (README) |
 | D1  | A Cc fault on atten_8's schematic goes blind once atten_8 is drawn | high | The Cc fault sits on atten_4, which stays schematic; leaving its Cc out moves the phase by under 2.5 deg, so the planted slip is a width entered as 55.9 um for 5.59 um | fault atten_4_cc_slip caught by added_phase in atten.toml |
 | D2  | Magic extracts no p-well or deep n-well junction, so atten_8's well diodes fail LVS | high | The bodies and dnw are ports of atten_8, and atten_8_wells carries the diodes beside every instance | LVS of atten_8 in atten_core.toml |
-| D3  | Eighty 5 um fingers cost about 30 times the CPU of one device after extraction | high | MS1 and the stacks are drawn with long fingers | CPU time of the extracted benches in the README |
+| D3  | Eighty 5 um fingers cost about 30 times the CPU of one device after extraction | high | MS1 and the stacks are drawn with 8 fingers of 50 and 80 um, strapped by two or three combs a terminal, which took the extraction from 3468 to about 735 resistors, and KLU factors the transients | CPU time of the extracted benches in the README; CI took 26 minutes |
 | D4  | Two copies in every deck and a tenth-ripple run in CI make four chain transients | high | One two-copy transient in CI; the tenth-ripple run and the tight run are make targets (sideband-tenth, sideband-tight) whose results are recorded | sideband_tran bench; doc/failures.rst section 7 |
 | D5  | The first drawn-core rows passed whatever was built | medium | The 8 dB step is locked to 7.6 to 8.4 dB, the driver level is taken 40 ns after each edge under the 16 dB bit's load | rows section_function and driver_function in atten_core.toml; the model bench is not built yet |
