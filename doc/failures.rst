@@ -250,3 +250,21 @@ once the circuit is loaded. The sideband and sideband_tran decks now set
 `.options sparse`, which gives monotonic S21 at every corner (-75.97 to
 -78.27 dBc) and a transient within 0.16 dB of the estimate (run
 "ci-49ed536"), at about twice the transient's CPU time.
+
+14. Further crossings
+=====================
+
+`make crossings-record` ran states and sparams at four more crossings on
+the chain with the extracted core (tree of run "ci-49ed536"). Every
+smallest step is at least 0.34 dB. The other figures are listed below.
+
+| Corner | RMS error (dB) | Added phase (deg) | Worst S11, S22 (dB) |
+|--------|----------------|-------------------|---------------------|
+| ss_cold_plow (ss, 1.62 V, -40 C, low) | 0.348 | 5.67 | -11.96, -12.03 |
+| ff_hot_phigh (ff, 1.98 V, 85 C, high) | 0.499 | 7.00 | -13.79, -12.05 |
+| ff_cold_lowv (ff, 1.62 V, -40 C, low) | 0.341 | 1.83 | -11.94, -12.94 |
+| ss_hot_highv_plow (ss, 1.98 V, 85 C, low) | 0.607 | 7.25 | -12.35, -11.96 |
+
+ff_hot_phigh misses added_phase and ss_hot_highv_plow misses both rows,
+for the causes of sections 9 and 12 (passives against transistors), and
+both stand in signoff/pending.
