@@ -45,7 +45,7 @@ signoff: netlist layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Main job: the chain at typical, the results table
-# The sideband transient (about 9 CPU-minutes) runs in CI and in the
+# The sideband transient (about 19 CPU-minutes) runs in CI and in the
 # sideband targets, not here.
 typical: netlist layout
 	mkdir -p build/records
@@ -68,12 +68,14 @@ crossings-record: netlist layout
 sideband-tenth: netlist layout
 	mkdir -p build/records
 	signoff sim signoff/atten.toml sideband_tran --corner tt --samples 0 --at ripple=0.003 \
-	  --out build/records/sideband_tenth | tee build/records/sideband_tenth.log
+	  --out build/records/sideband_tenth > build/records/sideband_tenth.log 2>&1 || { cat build/records/sideband_tenth.log; exit 1; }
+	cat build/records/sideband_tenth.log
 
 sideband-tight: netlist layout
 	mkdir -p build/records
 	signoff sim signoff/records/sideband_tran_tight.toml sideband_tran_tight --corner tt --samples 0 \
-	  --out build/records/sideband_tight | tee build/records/sideband_tight.log
+	  --out build/records/sideband_tight > build/records/sideband_tight.log 2>&1 || { cat build/records/sideband_tight.log; exit 1; }
+	cat build/records/sideband_tight.log
 
 ci: netlist layout test signoff
 

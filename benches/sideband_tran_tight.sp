@@ -10,6 +10,11 @@ sideband_tran_tight: two-copy sideband transient at tight integration settings
 * a maximum step of 1/64 carrier period under truncation-error control.
 .options method=gear reltol=1e-5 abstol=1e-12 vntol=1e-8
 
+* The three S21 of the estimate differ by about 1e-4. KLU leaves noise of
+* that size in the extracted chain's S21, so this deck uses the sparse
+* solver.
+.options sparse
+
 .param vdd=1.8
 .param ripple=0.03
 .param side=0

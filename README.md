@@ -113,7 +113,7 @@ leaves noise of the size of the S21 differences in the estimate
 
 The main job runs the states, sparams, p1db, sideband, iq and settle
 benches on the whole chain at the typical corner, in parallel, and prints
-the results table. The sideband transient takes about 9 CPU-minutes on its
+the results table. The sideband transient takes about 19 CPU-minutes on its
 own and runs in CI and in the sideband targets below. On 8 cores it took
 1 minute 43 s (3 minutes 56 s of CPU) with the tree of run "ci-49ed536".
 
