@@ -143,6 +143,9 @@ R1 times CC, which spans 0.74 to 1.30 times its typical value when res
 and cap move together, while the lead it cancels does not, so the 16 dB
 bit spans +3.4 to -3.1 degrees at 3 GHz between the two crossings.
 
+The three attempts below were run on the schematic, before the drawn atten_8
+entered the chain; section 12 gives the figures on the extracted core.
+
 Attempt 1. Every section's R1, R2 and CC was re-centred over the five
 corners and the three crossings at once, from a linear model of all 64
 states at every corner fitted to one perturbation run per element. The
