@@ -6,13 +6,15 @@ SHELL   := bash
 CONFIGS := signoff/atten.toml signoff/atten_core.toml signoff/crossings.toml
 TYPICAL_BENCHES := states sparams p1db sideband iq settle
 RECORD_CORNERS := ss_cold_plow,ff_hot_phigh,ff_cold_lowv,ss_hot_highv_plow
+MODEL_CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlist layout test signoff typical ci compensation crossings-record sideband-tenth sideband-tight clean
+.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record clean
 
-all: netlist layout
+all: netlist layout model
 
 # Netlists
 netlist: build/xschem/.stamp
@@ -32,12 +34,19 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	test -s $@ || { cat build/layout/$*.log; echo "no $@ written"; exit 1; }
 
+# Verilog-A model, compiled by OpenVAF
+model: $(MODULES)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # Measurement tests
 test:
 	tclsh tests/run_tests.tcl
 
 # Sign-off, every configuration
-signoff: netlist layout
+signoff: netlist layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -77,7 +86,17 @@ sideband-tight: netlist layout
 	  --out build/records/sideband_tight > build/records/sideband_tight.log 2>&1 || { cat build/records/sideband_tight.log; exit 1; }
 	cat build/records/sideband_tight.log
 
-ci: netlist layout test signoff
+# Model sweep from 0.5 to 4 GHz and a Touchstone file for each state, from
+# the model fitted at MODEL_CORNER by the model bench
+model-record: netlist layout model
+	mkdir -p build/records
+	signoff sim signoff/atten.toml model --corner $(MODEL_CORNER) --samples 0 \
+	  --out build/records/model > build/records/model.log 2>&1 || { cat build/records/model.log; exit 1; }
+	cat build/records/model.log
+	tclsh scripts/model_record.tcl build/records/model/spec/model/$(MODEL_CORNER) \
+	  build/records/model_sweep build/touchstone
+
+ci: netlist layout model test signoff
 
 clean:
 	rm -rf build

@@ -271,3 +271,16 @@ smallest step is at least 0.34 dB. The other figures are listed below.
 ff_hot_phigh misses added_phase and ss_hot_highv_plow misses both rows,
 for the causes of sections 9 and 12 (passives against transistors), and
 both stand in signoff/pending.
+
+15. Bridge fit of the 8 dB section
+==================================
+
+The first fit of the lumped model missed atten_8's attenuating state by
+0.014 dB in its own 50 ohm fixture, ten times the other sections' error.
+Its bridge came out at 0.199 pF against a search that ended at 0.2 pF
+(twice the bridge susceptance over w), so the best value lay outside the
+range. The series branch (R1 squared times Cc, about 0.39 nH) takes back
+part of the bridge's susceptance, so the bridge capacitance can exceed
+the susceptance that is seen. The search now runs to ten times |Y|/w with
+401 points, and the worst section fit is 0.003 dB at tt (atten_4) and
+0.008 dB over the five corners.
