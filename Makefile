@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record clean
+.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots clean
 
 all: netlist layout model
 
@@ -95,6 +95,16 @@ model-record: netlist layout model
 	cat build/records/model.log
 	tclsh scripts/model_record.tcl build/records/model/spec/model/$(MODEL_CORNER) \
 	  build/records/model_sweep build/touchstone
+
+# Datasheet curves into doc/, from the sparams runs of a signoff run of
+# signoff/atten.toml (SPARAMS) and the model record; RUN names that run
+CORNERS := tt ss_cold ss_hot ff_hot ff_cold
+SPARAMS ?= build/signoff/atten/spec/sparams
+datasheet-plots:
+	@test -n "$(RUN)" || { echo "name the signoff run: make datasheet-plots RUN=NAME"; exit 1; }
+	tclsh scripts/datasheet_plots.tcl --typical $(SPARAMS)/tt/sparams.raw \
+	  $(foreach corner,$(CORNERS),--corner $(corner)=$(SPARAMS)/$(corner)/sparams.raw) \
+	  --sweep build/records/model_sweep/model_sweep.csv --run $(RUN) --out doc
 
 ci: netlist layout model test signoff
 

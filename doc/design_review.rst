@@ -44,4 +44,4 @@ against it. The findings and their coverage are listed below.
 | D2  | Magic extracts no p-well or deep n-well junction, so atten_8's well diodes fail LVS | high | The bodies and dnw are ports of atten_8, and atten_8_wells carries the diodes beside every instance | LVS of atten_8 in atten_core.toml |
 | D3  | Eighty 5 um fingers cost about 30 times the CPU of one device after extraction | high | MS1 and the stacks are drawn with 8 fingers of 50 and 80 um, strapped by two or three combs a terminal, which took the extraction from 3468 to about 735 resistors, and KLU factors the transients | CPU time of the extracted benches in the README; CI took 26 minutes |
 | D4  | Two copies in every deck and a tenth-ripple run in CI make four chain transients | high | One two-copy transient in CI; the tenth-ripple run and the tight run are make targets (sideband-tenth, sideband-tight) whose results are recorded | sideband_tran bench; doc/failures.rst section 7 |
-| D5  | The first drawn-core rows passed whatever was built | medium | The 8 dB step is locked to 7.6 to 8.4 dB, the driver level is taken 40 ns after each edge under the 16 dB bit's load | rows section_function and driver_function in atten_core.toml; the model bench is not built yet |
+| D5  | The first drawn-core rows passed whatever was built | medium | The 8 dB step is locked to 7.6 to 8.4 dB, the driver level is taken 40 ns after each edge under the 16 dB bit's load, and the model is fitted over the band | rows section_function and driver_function in atten_core.toml; the model bench fits over 1 to 3 GHz and prints model_error_1ghz_db and model_error_3ghz_db beside model_error_db |

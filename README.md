@@ -119,8 +119,8 @@ own and runs in CI and in the sideband targets below. On 8 cores it took
 
     make typical
 
-The test command builds the netlists from the schematics and the layouts
-from their scripts, runs the tests (tests/run_tests.tcl, whose last line
+The test command builds the netlists from the schematics, the layouts
+from their scripts and the Verilog-A modules, runs the tests (tests/run_tests.tcl, whose last line
 is "N passed, N failed") and then `signoff run` on signoff/atten.toml,
 signoff/atten_core.toml and signoff/crossings.toml, and prints
 signoff/pending:
@@ -129,7 +129,7 @@ signoff/pending:
 
 `.ci/run` installs what is missing and runs `make ci`. The records that are
 too long for CI are make targets, listed in the following table. Their
-results are recorded in doc/failures.rst.
+results are recorded in doc/failures.rst and doc/datasheet.rst.
 
 | Target | What it runs |
 |--------|--------------|
@@ -137,16 +137,20 @@ results are recorded in doc/failures.rst.
 | make sideband-tenth | the sideband transient at a tenth of the ripple, whose sideband must fall by 20 dB |
 | make sideband-tight | the sideband transient at tight settings (gear, reltol 1e-5, 1/64 carrier-period step) |
 | make compensation | the 16 dB bit's added phase with and without the Cc of atten_8, schematic, tt |
+| make model-record | the model bench at MODEL_CORNER (default tt), then the Verilog-A chain over the 64 states from 0.5 to 4 GHz (build/records/model_sweep) and a Touchstone file for each state (build/touchstone) |
+| make datasheet-plots RUN=NAME | the datasheet curves in doc/ from the sparams runs of a signoff run (SPARAMS, default build/signoff/atten/spec/sparams) and the model record |
 | make layout | build/layout/atten_8.gds and atten_drv.gds from layout/ |
+| make model | build/model/*.osdi from model/*.va by OpenVAF |
 
 doc/atten_8.png and doc/atten_drv.png are rendered from those GDS files by
 `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds CELL doc/CELL.png`.
 
 ## 4. Tools
 
-The project needs ngspice 45, xschem, Magic, tclsh with tcllib, GNU make,
-the SKY130 PDK under $PDK_ROOT, KLayout's Python module for the layout
-plots, and the sign-off command `signoff`. signoff judges every row of the
+The project needs ngspice 45, xschem, Magic, OpenVAF, tclsh with tcllib,
+GNU make, gnuplot (Debian's gnuplot-nox, for the datasheet curves and their
+tests), the SKY130 PDK under $PDK_ROOT, KLayout's Python module for the
+layout plots, and the sign-off command `signoff`. signoff judges every row of the
 three configurations in signoff/, which include the locked rows in
 signoff/*.limits.toml, checks DRC and LVS of the drawn cells and extracts
 them. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -175,6 +179,16 @@ every corner, a narrower stack, a wider stack and switch) showed the trade
 of on resistance against off capacitance in nfet_01v8, so both rows stand
 in signoff/pending with their figures.
 
+The Verilog-A model in model/ has one module for each section type (a pi of
+R, L and C whose elements switch with the state pin) and one for the
+inductor. The model bench (scripts/model_bench.tcl, a command bench in
+signoff/atten.toml) simulates each section alone in both states at the
+corner, loaded by its driver as in the chain, fits the elements over 1 to
+3 GHz, and compares the Verilog-A chain with the transistor chain over the
+64 states at 1, 2 and 3 GHz. The fault drive2_swapped_model plants the
+2 dB driver swap, which the model does not share, and fails
+model_agreement.
+
 The deep n-well of every section is tied to VDD through about 25 kohm, so
 that it follows the 1 MHz supply ripple as the S21 estimate assumes. With
 the first value of about 195 kohm the confirming transient read 4.2 dB
@@ -187,5 +201,7 @@ under the estimate.
 | xschem/sections.rst | phase equations of the sections and the sizing of Cc |
 | doc/design_review.rst | review findings of the plan and the benches that cover them |
 | doc/failures.rst | design failures met, with cause and fix |
+| doc/datasheet.rst | the datasheet |
+| doc/attenuation.png, error.png, phase.png, match.png, model_sweep.png | the datasheet curves |
 | doc/atten_8.png, doc/atten_drv.png | the drawn cells |
 | signoff/pending | every row or part not met or not built yet |
