@@ -142,7 +142,7 @@ the worst over 1 to 3 GHz in 100 MHz steps and over the states they name.
 | Input P1dB | reference state, 2 GHz | 20.56 (ss_cold) | 21.86 | 21.86 (tt) | dBm | at least +5 (+8 stretch) | extracted core |
 | Supply sideband, S21 estimate | state 32, 2 GHz, 30 mV at 1 MHz | -78.27 (ff_hot) | -77.63 | -75.97 (ss_hot) | dBc | at most -50 | extracted core |
 | Settling to 0.1 dB | worst state change | 16.5 (ff_cold) | 24.0 | 35.5 (ss_cold) | ns | at most 40 (stretch) | extracted core |
-| Model against transistors | 64 states, 2 GHz | 0.0198 (ss_cold) | 0.0225 | 0.0280 (ss_hot) | dB | at most 0.2 | model |
+| Model against transistors | 64 states, 2 GHz | 0.0200 (ss_cold) | 0.0213 | 0.0285 (ss_hot) | dB | at most 0.2 | model |
 
 The figures below are taken at tt alone.
 
@@ -224,9 +224,9 @@ table (run "ci-49ed536" unless stated).
 |------|---------|-----------|
 | Size | 104.07 x 235.75 um (0.0245 mm2) | 4.91 x 7.45 um |
 | Instances in the chain | 3 | 6 |
-| DRC (kit rules, Magic) | 0 errors | 0 errors |
-| LVS (netgen) | match | match |
-| Extraction | C and wire resistance (about 735 resistors) | C |
+| DRC (kit rules; antenna and density rules not run) | no violation | no violation |
+| LVS (netgen) | 28 devices and 10 ports match | 4 devices and 5 ports match |
+| Extracted wiring | 1228 fF and 741 resistors | 7.97 fF, capacitance only |
 | Isolated-section step at 2 GHz | 7.90 to 8.14 dB over the corners (limit 7.6 to 8.4) | none |
 | Rail error 40 ns after each edge | none | 7.97 % worst, ss_cold (limit 10 %) |
 
@@ -260,11 +260,11 @@ the following table (run "model-5c957c3").
 
 | Corner | 2 GHz (dB) | 1 GHz (dB) | 3 GHz (dB) | Phase at 2 GHz (deg) | Worst section fit (dB) |
 |--------|------------|------------|------------|----------------------|------------------------|
-| tt      | 0.0225 | 0.0264 | 0.0252 | 0.101 | 0.0033 |
-| ss_cold | 0.0198 | 0.0280 | 0.0249 | 0.088 | 0.0034 |
-| ss_hot  | 0.0280 | 0.0301 | 0.0385 | 0.239 | 0.0076 |
-| ff_hot  | 0.0241 | 0.0250 | 0.0248 | 0.198 | 0.0039 |
-| ff_cold | 0.0230 | 0.0211 | 0.0197 | 0.073 | 0.0036 |
+| tt      | 0.0213 | 0.0267 | 0.0244 | 0.125 | 0.0033 |
+| ss_cold | 0.0200 | 0.0277 | 0.0255 | 0.081 | 0.0034 |
+| ss_hot  | 0.0285 | 0.0302 | 0.0397 | 0.249 | 0.0076 |
+| ff_hot  | 0.0240 | 0.0250 | 0.0250 | 0.151 | 0.0039 |
+| ff_cold | 0.0228 | 0.0210 | 0.0195 | 0.073 | 0.0036 |
 
 The model is small-signal and linear. It holds no compression, no supply
 sensitivity and no settling, and its temperature and supply enter only
