@@ -106,17 +106,6 @@ proc datasheet::load_run {path} {
     return $run
 }
 
-proc datasheet::point_of {frequencies frequency} {
-    set index 0
-    foreach value $frequencies {
-        if {abs($value - $frequency) <= 1e-6 * $frequency} {
-            return $index
-        }
-        incr index
-    }
-    error "no point at [expr {$frequency / 1e9}] GHz in the frequency list"
-}
-
 # RMS over states 1 and up of the relative attenuation less its nominal step.
 proc datasheet::rms_error {run point} {
     variable states
@@ -419,7 +408,7 @@ proc datasheet::phase {scratch terminal target run caption} {
     variable phase_points
     variable phase_limit
     set frequencies [dict get $run frequencies]
-    set points [lmap frequency $phase_points {datasheet::point_of $frequencies $frequency}]
+    set points [lmap frequency $phase_points {metrics::point_of $frequencies $frequency}]
     set s21_0 [dict get $run s21 0]
 
     set data ""

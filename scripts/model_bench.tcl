@@ -106,16 +106,8 @@ proc bench::chain_s21 {raw frequencies} {
         set points [raw::real $plot frequency]
         set s21 [raw::complex $plot s_2_1]
         foreach target $frequencies {
-            set index -1
-            set k 0
-            foreach frequency $points {
-                if {abs($frequency - $target) <= 1e-6 * $target} {
-                    set index $k
-                }
-                incr k
-            }
-            if {$index < 0} {
-                error "$raw has no point at $target Hz"
+            if {[catch {metrics::point_of $points $target} index]} {
+                error "$raw: $index"
             }
             dict set out $state $target [lindex $s21 $index]
         }

@@ -17,17 +17,7 @@ proc main {arguments} {
     set target [dict get $options --frequency]
     set table [metrics::state_table [raw::load [dict get $options file]]]
     set frequencies [metrics::common_frequencies [dict values $table]]
-    set index -1
-    set k 0
-    foreach frequency $frequencies {
-        if {abs($frequency - $target) <= 1e-6 * $target} {
-            set index $k
-        }
-        incr k
-    }
-    if {$index < 0} {
-        error "no point at $target Hz"
-    }
+    set index [metrics::point_of $frequencies $target]
 
     set reference [metrics::atten_db [lindex [raw::complex [dict get $table 0] s_2_1] $index]]
     set header "| D5..D3 / D2..D0 |"

@@ -321,6 +321,18 @@ proc metrics::common_frequencies {plots} {
     return $reference
 }
 
+# Index of a frequency in a list, within a millionth.
+proc metrics::point_of {frequencies frequency} {
+    set index 0
+    foreach value $frequencies {
+        if {abs($value - $frequency) <= 1e-6 * $frequency} {
+            return $index
+        }
+        incr index
+    }
+    error "no point at [expr {$frequency / 1e9}] GHz in the frequency list"
+}
+
 # ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------

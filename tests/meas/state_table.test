@@ -48,7 +48,7 @@ test state-table-frequency {the table is taken at the frequency asked} -body {
 
 test state-table-no-point {a frequency that is not in the file fails} -body {
     support::refusal state_table.tcl [synthetic] --frequency 2.5e9
-} -match glob -result {*no point at 2500000000.0 Hz*}
+} -match glob -result {*no point at 2.5 GHz*}
 
 test state-table-missing {a missing raw file fails} -body {
     support::refused state_table.tcl [support::path none.raw]

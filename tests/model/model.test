@@ -295,7 +295,7 @@ test model-chain-state-twice {a chain output with a state twice fails} -body {
 
 test model-chain-no-point {a chain output without a compared frequency fails} -body {
     bench::chain_s21 [rawgen::write [support::path band.raw] [chain_plots [all_states]]] {4e9}
-} -returnCodes error -match glob -result {*has no point at 4e9 Hz}
+} -returnCodes error -match glob -result {*: no point at 4.0 GHz in the frequency list}
 
 test model-sections-wrong {a section output that lacks its vectors fails} -body {
     bench::fit_sections [rawgen::write [support::path sections.raw] [chain_plots {0 1}]]
