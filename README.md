@@ -46,22 +46,22 @@ The pins are listed in the following table.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` in a fresh clone of
-commit 49ed536 on 2026-12-23 (run "ci-49ed536"), which ended with
-atten_core signed off (SIGNOFF PASS) and atten and crossings at SIGNOFF
-OPEN. atten_8 and atten_drv are simulated from their extraction (atten_8
-with wire resistance), and the other sections and the inductors from the
-schematic, so every chain figure below is of that mixed view, named
-"extracted core". The worst value over the corners that the row covers is
-given with its corner.
+commit 27e0095 on 2026-12-23 (run "ci-27e0095"), with shared/ beside it
+and an empty HOME. It exited 0 with atten and atten_core signed off
+(SIGNOFF PASS) and crossings at SIGNOFF OPEN. atten_8 and atten_drv are
+simulated from their extraction (atten_8 with wire resistance), and the
+other sections and the inductors from the schematic, so every chain
+figure below is of that mixed view, named "extracted core". The worst
+value over the corners that the row covers is given with its corner.
 
 | Configuration | Row | Limit | Worst | Corner | View | Status |
 |---------------|-----|-------|-------|--------|------|--------|
-| atten | function_tt, smallest step at 2 GHz | >= 0.1 dB | 0.372 dB | tt | extracted core | met |
-| atten | function, smallest step at 2 GHz | >= 0.1 dB | 0.325 dB | ss_hot | extracted core | met |
+| atten | function_tt, smallest step at 2 GHz | >= 0.1 dB | 0.371 dB | tt | extracted core | met |
+| atten | function, smallest step at 2 GHz | >= 0.1 dB | 0.317 dB | ss_hot | extracted core | met |
 | atten | insertion_loss, reference state | <= 6.0 dB | 3.79 dB | ss_hot | extracted core | met |
 | atten | rms_error, 63 states, 1 to 3 GHz | <= 0.6 dB | 0.485 dB | ss_cold | extracted core | met |
-| atten | rms_error_mismatch, 10 samples | <= 0.6 dB | 0.164 dB | tt sample 9 | extracted core | met |
-| atten | added_phase | <= 6.0 deg | 4.76 deg | ss_cold | extracted core | met |
+| atten | rms_error_mismatch, 10 samples | <= 0.6 dB | 0.163 dB | tt sample 9 | extracted core | met |
+| atten | added_phase | <= 6.0 deg | 4.73 deg | ss_cold | extracted core | met |
 | atten | input_match, worst \|S11\| | < -10 dB | -11.74 dB | ff_cold | extracted core | met |
 | atten | output_match, worst \|S22\| | < -10 dB | -10.98 dB | ss_hot | extracted core | met |
 | atten | input_p1db, reference state, 2 GHz | >= +5 dBm | +20.56 dBm | ss_cold | extracted core | met |
@@ -70,39 +70,42 @@ given with its corner.
 | atten | supply_sideband_transient | <= 3 dB | 0.16 dB | tt | extracted core | met, floor -117.1 dBc |
 | atten | quiescent_current | <= 1 uA | 0.0026 uA | tt | extracted core | met |
 | atten | settling_stretch | <= 40 ns | 35.5 ns | ss_cold | extracted core | stretch, met |
-| atten | model_agreement | <= 0.2 dB | none | none | model | pending, model not built |
-| atten_core | section_function, atten_8 step at 2 GHz | 7.6 to 8.4 dB | 7.90 to 8.14 dB | ff_hot, ff_cold | extracted | met |
+| atten | model_agreement, 64 states at 2 GHz | <= 0.2 dB | 0.0285 dB | ss_hot | model against extracted core | met; 0.0302 dB at 1 GHz and 0.0397 dB at 3 GHz, 0.249 deg |
+| atten_core | section_function, atten_8 step at 2 GHz | 7.6 to 8.4 dB | 7.89 to 8.14 dB | ff_hot, ff_cold | extracted | met |
 | atten_core | driver_function, rail error 40 ns after each edge | <= 10 % | 7.97 % | ss_cold | extracted | met |
 | crossings | function | >= 0.1 dB | 0.353 dB | ff_cold_phigh | extracted core | met |
 | crossings | insertion_loss | <= 6.0 dB | 3.76 dB | ss_hot_plow | extracted core | met |
-| crossings | rms_error | <= 0.6 dB | 0.920 dB | ff_cold_phigh | extracted core | pending, 0.821 dB at ss_hot_plow |
-| crossings | added_phase | <= 6.0 deg | 9.24 deg | ff_cold_phigh | extracted core | pending, 8.00 deg at ss_hot_plow |
-| crossings | input_match | < -10 dB | -12.55 dB | ff_cold_phigh | extracted core | met |
-| crossings | output_match | < -10 dB | -11.81 dB | ss_hot_plow | extracted core | met |
+| crossings | rms_error | <= 0.6 dB | 0.920 dB | ff_cold_phigh | extracted core | pending, 0.827 dB at ss_hot_plow |
+| crossings | added_phase | <= 6.0 deg | 9.24 deg | ff_cold_phigh | extracted core | pending, 8.04 deg at ss_hot_plow |
+| crossings | input_match | < -10 dB | -12.54 dB | ff_cold_phigh | extracted core | met |
+| crossings | output_match | < -10 dB | -11.82 dB | ss_hot_plow | extracted core | met |
 
-The measurement tests gave 213 passed, 0 failed. The planted faults were all caught: the
-4 dB section's Cc entered ten times too wide fails added_phase, the 2 dB
-driver with swapped outputs fails function, and atten_8's layout script
-without its MIM fails LVS. What is open, and why, is listed in
-signoff/pending.
+The measurement and model tests gave 249 passed, 0 failed. The planted
+faults were all caught: the 4 dB section's Cc entered ten times too wide
+fails added_phase (18.1 deg), the 2 dB driver with swapped outputs fails
+function (-3.60 dB) and, since the model does not share the slip,
+model_agreement (2.13 dB), and atten_8's layout script without its MIM
+fails LVS. What is open, and why, is listed in signoff/pending. The
+datasheet is doc/datasheet.rst.
 
-The whole run took 26 minutes (1574 s) on 8 cores. The CPU time of one run of each
-bench, on the extracted core, is given in the following table (wall time
-of each run in that CI run, one thread each, with the other runs in
-parallel).
+The whole run took 29 minutes (1717 s) on 8 cores. The wall time of one
+run of each bench on the extracted core, the longest over its corners in
+that CI run (one thread each, with the other runs in parallel), is given
+in the following table.
 
 | Bench | Runs in CI | Time of one run |
 |-------|------------|-----------------|
-| states | 5 corners, and 5 more for a fault | 42 s |
+| states | 5 corners, and 5 more for a fault | 39 s |
 | sparams | 5 corners and 10 mismatch samples, and 5 more for a fault | 42 s |
-| p1db | 5 corners | 131 s |
-| sideband | 5 corners | 3 s |
-| sideband_tran | tt | 1158 s |
-| iq | tt | 22 s |
-| settle | 5 corners | 123 s |
-| section (atten_core) | 5 corners | 1 s, after the extraction of about 25 s |
-| driver (atten_core) | 5 corners | 13 s |
-| states and sparams (crossings) | 3 corners each | 69 s for the six runs |
+| p1db | 5 corners | 130 s |
+| sideband | 5 corners | 5 s |
+| sideband_tran | tt | 1118 s |
+| iq | tt | 15 s |
+| settle | 5 corners | 108 s |
+| model | 5 corners, and 5 more for a fault | 108 s (sections, fit, transistor chain and model chain) |
+| section (atten_core) | 5 corners | 1 s, after the extraction of about 21 s |
+| driver (atten_core) | 5 corners | 16 s |
+| states and sparams (crossings) | 3 corners each | 44 s at the most |
 
 The sideband transient takes most of the run. It uses the sparse solver,
 at about twice KLU's time (585 s in an earlier run on KLU), because KLU
