@@ -10,9 +10,9 @@ element channel of a phased array. It sets 0 to 31.5 dB in 0.5 dB steps
 between two 50 ohm ports from 1 to 3 GHz. Every bit carries a
 shunt-capacitor compensation network in its ground branch, so the
 insertion phase stays within a few degrees of the reference state in every
-state. The IP draws only leakage from its 1.8 V supply, and its switches
-see the supply only through their gates, so ripple on the control rail
-stays more than 75 dB under the carrier.
+state. The IP draws only leakage from its 1.8 V supply, which reaches the
+RF path only through the switch gates and the well ties, so 30 mV of
+ripple on that rail gives sidebands more than 75 dB under the carrier.
 
 The main features are listed below.
 
@@ -229,8 +229,9 @@ table (run "ci-27e0095").
 | Isolated-section step at 2 GHz | 7.89 to 8.14 dB over the corners (limit 7.6 to 8.4) | none |
 | Rail error 40 ns after each edge | none | 7.97 % worst, ss_cold (limit 10 %) |
 
-The strap of MS1 at port a measures 0.026 ohm in the extraction
-(tests/layout/atten_8_strap.test), and the strap at port b 0.073 ohm. The
+The strap of MS1 measures 0.026 ohm at port a and 0.073 ohm at port b in
+the extraction (scripts/strap_resistance.tcl), and
+tests/layout/atten_8_strap.test holds port a under 0.05 ohm in every CI run. The
 shunt path carries about 1 ohm of wire and contacts. The wiring adds about
 67 fF across MS1 and 107 to 137 fF across each half of the stack, which
 the compensation capacitor of 18.26 x 18.26 um absorbs. The well junctions
@@ -290,7 +291,8 @@ between the sections are part of the design and are placed beside the
 core with the values of spice/atten_top.spice. The state pins are static
 CMOS inputs at the VDD level. They can change at any time, and the output
 settles within 40 ns. The supply can be shared with baseband logic,
-because its ripple reaches the signal only through the switches' gates.
+because its ripple reaches the signal only through the switch gates and
+the well ties.
 
 10. Limits of the simulation
 ============================
