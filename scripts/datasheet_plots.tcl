@@ -110,13 +110,11 @@ proc datasheet::load_run {path} {
 proc datasheet::rms_error {run point} {
     variable states
     variable lsb
-    set reference [lindex [dict get $run atten 0] $point]
-    set errors {}
-    for {set state 1} {$state < $states} {incr state} {
-        set atten [lindex [dict get $run atten $state] $point]
-        lappend errors [expr {$atten - $reference - $lsb * $state}]
+    set attens {}
+    for {set state 0} {$state < $states} {incr state} {
+        lappend attens [lindex [dict get $run atten $state] $point]
     }
-    return [metrics::rms $errors]
+    return [metrics::rms [metrics::step_errors $attens $lsb]]
 }
 
 # ------------------------------------------------------------------------------

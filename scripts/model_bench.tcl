@@ -135,10 +135,8 @@ proc bench::main {arguments} {
     decks::run benches/model_sections.sp $run model_sections \
         -header [dict get $env header] -netlist [dict get $env netlist]
     lassign [bench::fit_sections [file join $run model_sections.raw]] fits port_return errors
-    set channel [open [file join $run model_params.spice] w]
-    puts -nonewline $channel [model::cards $fits $port_return \
+    decks::write [file join $run model_params.spice] [model::cards $fits $port_return \
         "corner [dict get $env corner], fitted from benches/model_sections.sp over 1 to 3 GHz"]
-    close $channel
     set channel [open [file join $run model_fit.csv] w]
     puts $channel "section,state,fit_error_db,fit_error_deg"
     set worst_fit {"" "" 0.0 0.0}

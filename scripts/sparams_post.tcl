@@ -37,15 +37,14 @@ proc main {arguments} {
         set a0 [metrics::atten_db $reference]
         lappend il_ref $a0
 
-        set errors {}
+        set attens [list $a0]
         set phases {}
         for {set state 1} {$state < 64} {incr state} {
             set s21_state [lindex $s21($state) $point]
-            set a [metrics::atten_db $s21_state]
-            lappend errors [expr {$a - $a0 - $lsb * $state}]
+            lappend attens [metrics::atten_db $s21_state]
             lappend phases [metrics::relative_phase_deg $s21_state $reference]
         }
-        lappend rms_error [metrics::rms $errors]
+        lappend rms_error [metrics::rms [metrics::step_errors $attens $lsb]]
         lappend phase_peak [metrics::max_of [lmap phase $phases {expr {abs($phase)}}]]
         lappend spread [expr {max(0.0, [metrics::max_of $phases]) - min(0.0, [metrics::min_of $phases])}]
         lappend phase_rms [metrics::rms $phases]

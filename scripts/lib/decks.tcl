@@ -112,12 +112,16 @@ proc decks::compose {deck args} {
     return [join $out \n]
 }
 
+proc decks::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Runs a deck in the run folder as NAME.sp with its log in NAME.log.
 proc decks::run {deck run name args} {
     variable failures
-    set channel [open [file join $run $name.sp] w]
-    puts -nonewline $channel [decks::compose $deck {*}$args]
-    close $channel
+    decks::write [file join $run $name.sp] [decks::compose $deck {*}$args]
 
     set log [file join $run $name.log]
     set here [pwd]

@@ -54,6 +54,17 @@ proc metrics::atten_db {s21} {
     return [expr {-[metrics::db20 [metrics::magnitude $s21]]}]
 }
 
+# Attenuation of each state from 1 up, relative to state 0, less its
+# nominal steps of lsb; attens is indexed by state.
+proc metrics::step_errors {attens lsb} {
+    set a0 [lindex $attens 0]
+    set errors {}
+    for {set state 1} {$state < [llength $attens]} {incr state} {
+        lappend errors [expr {[lindex $attens $state] - $a0 - $lsb * $state}]
+    }
+    return $errors
+}
+
 # Result lies in (-180, 180].
 proc metrics::wrap180 {degrees} {
     set wrapped [expr {fmod($degrees, 360.0)}]

@@ -160,9 +160,7 @@ test model-cascade-t-and-pad {the fitted T and pad in ngspice give the formula S
     }
     set run [support::path cascade]
     file mkdir $run
-    set channel [open [file join $run model_params.spice] w]
-    puts -nonewline $channel [model::cards $fits {g 1e-6 c 0.0 cs 0.0} test]
-    close $channel
+    decks::write [file join $run model_params.spice] [model::cards $fits {g 1e-6 c 0.0 cs 0.0} test]
     decks::spiceinit $run
     decks::run tests/cases/model/cascade.sp $run cascade
     set table [metrics::state_table [raw::load [file join $run cascade.raw]] 2]
