@@ -40,6 +40,11 @@ set route       0.4
 set sd_pitch    [expr {max($fet_l, 0.185) + 0.295}]
 set pad_reach   1.0
 
+# The units of a 5.73 um res_high_po row stand 6.21 um apart, and each of
+# their terminal pads is 5.69 um wide.
+set unit_pitch  6.21
+set pad_half    2.845
+
 # The MIM generator's box reaches 0.93 um beyond the plate in x (the bottom
 # plate contact) and 0.2 um in y. The plate sits 0.73 um west of the box
 # centre, and the met4 top plate contact lies 0.195 um inside it.
@@ -162,6 +167,31 @@ proc place {name x y half_w half_h} {
     select cell $name
     move to [format %.3f [expr {$x - $half_w}]]um [format %.3f [expr {$y - $half_h}]]um
     select clear
+}
+
+# Inner and outer reach of a 5.73 um unit's terminal pads from its centre
+proc pad_span {length} {
+    return [list [expr {$length / 2 - 0.025}] [expr {$length / 2 + 2.02}]]
+}
+
+# Row of 5.73 um res_high_po units on the line y, reaching from edge towards
+# side (1 east, -1 west), with the upper pads stacked up to the metal upper
+# and the lower pads up to lower. Returns its centre x, half width and half
+# height.
+proc unit_row {name edge side y length units upper lower} {
+    global unit_pitch pad_half
+    lassign [resistor $name 0 0 5.73 $length $units] half_w half_h
+    set x [expr {$edge + $side * $half_w}]
+    place $name $x $y $half_w $half_h
+    lassign [pad_span $length] lo hi
+    for {set j 0} {$j < $units} {incr j} {
+        set xu [expr {$x + ($j - ($units - 1) / 2.0) * $unit_pitch}]
+        stack $upper [expr {$xu - $pad_half + 0.15}] [expr {$y + $lo + 0.15}] \
+            [expr {$xu + $pad_half - 0.15}] [expr {$y + $hi - 0.15}]
+        stack $lower [expr {$xu - $pad_half + 0.15}] [expr {$y - $hi + 0.15}] \
+            [expr {$xu + $pad_half - 0.15}] [expr {$y - $lo - 0.15}]
+    }
+    return [list $x $half_w $half_h]
 }
 
 proc via_at {top x y} {
@@ -306,33 +336,18 @@ stack metal3 [expr {-$sub_x - 0.15}] [expr {$ms2b_lo + 0.2}] [expr {-$sub_x + 0.
 #  Series arm
 # ==============================================================================
 
+# R1 rows with their pads: a and b up to met3, m down the other end up to met4
 set rf_half [expr {$rf_width / 2}]
-lassign [resistor R1A 0 0 5.73 $r1_l $r1_units] r1_hx r1_hy
-set r1_x [expr {$spine_out + $gap + $r1_hx}]
 set r1_y [expr {-$rf_half + $r1_l / 2 - 0.45}]
-place R1A [expr {-$r1_x}] $r1_y $r1_hx $r1_hy
-resistor R1B $r1_x $r1_y 5.73 $r1_l $r1_units
+unit_row R1A [expr {-$spine_out - $gap}] -1 $r1_y $r1_l $r1_units metal3 metal4
+lassign [unit_row R1B [expr {$spine_out + $gap}] 1 $r1_y $r1_l $r1_units metal3 metal4] r1_x r1_hx r1_hy
 
 # RF path on met3 from each row's outer pads to its spine
 rect metal3 [expr {-$r1_x - $r1_hx}] [expr {-$rf_half}] [expr {-$spine_in}] $rf_half
 rect metal3 $spine_in [expr {-$rf_half}] [expr {$r1_x + $r1_hx}] $rf_half
 
-# Unit pads: a and b up to met3, m down the other end up to met4
-set unit_pitch 6.21
-set pad_half 2.845
-set pad_lo [expr {$r1_l / 2 - 0.025}]
-set pad_hi [expr {$r1_l / 2 + 2.02}]
-foreach xr [list [expr {-$r1_x}] $r1_x] {
-    for {set j 0} {$j < $r1_units} {incr j} {
-        set xu [expr {$xr + ($j - ($r1_units - 1) / 2.0) * $unit_pitch}]
-        stack metal3 [expr {$xu - $pad_half + 0.15}] [expr {$r1_y + $pad_lo + 0.15}] \
-            [expr {$xu + $pad_half - 0.15}] [expr {$r1_y + $pad_hi - 0.15}]
-        stack metal4 [expr {$xu - $pad_half + 0.15}] [expr {$r1_y - $pad_hi + 0.15}] \
-            [expr {$xu + $pad_half - 0.15}] [expr {$r1_y - $pad_lo - 0.15}]
-    }
-}
-
 # Node m on met4 under both rows
+lassign [pad_span $r1_l] pad_lo
 set m_top [expr {$r1_y - $pad_lo}]
 set m_bottom [expr {$m_top - 6.0}]
 rect metal4 [expr {-$r1_x - $r1_hx}] $m_bottom [expr {$r1_x + $r1_hx}] $m_top
@@ -347,20 +362,11 @@ set cc_hy [expr {$cc_side / 2 + $mim_reach_y}]
 set cc_x [expr {-$spine_out - $cc_hx}]
 set cc_y [expr {$ms2a_hi - $cc_hy}]
 device sky130_fd_pr__cap_mim_m3_1 CC $cc_x $cc_y [list w $cc_side l $cc_side]
-lassign [resistor R2 0 0 5.73 $r2_l $r2_units] r2_hx r2_hy
-set r2_x [expr {$cc_x - $cc_hx - $gap - $r2_hx}]
-set r2_y $cc_y
-place R2 $r2_x $r2_y $r2_hx $r2_hy
 
-set pad2_lo [expr {$r2_l / 2 - 0.025}]
-set pad2_hi [expr {$r2_l / 2 + 2.02}]
-for {set j 0} {$j < $r2_units} {incr j} {
-    set xu [expr {$r2_x + ($j - ($r2_units - 1) / 2.0) * $unit_pitch}]
-    stack metal4 [expr {$xu - $pad_half + 0.15}] [expr {$r2_y + $pad2_lo + 0.15}] \
-        [expr {$xu + $pad_half - 0.15}] [expr {$r2_y + $pad2_hi - 0.15}]
-    stack metal3 [expr {$xu - $pad_half + 0.15}] [expr {$r2_y - $pad2_hi + 0.15}] \
-        [expr {$xu + $pad_half - 0.15}] [expr {$r2_y - $pad2_lo - 0.15}]
-}
+# R2 row with its pads: m up to met4, x down the other end up to met3
+set r2_y $cc_y
+lassign [unit_row R2 [expr {$cc_x - $cc_hx - $gap}] -1 $r2_y $r2_l $r2_units metal4 metal3] r2_x r2_hx r2_hy
+lassign [pad_span $r2_l] pad2_lo pad2_hi
 
 # x: R2's lower pads to the Cc bottom plate, which meets the x spine
 rect metal3 [expr {$r2_x - $r2_hx + 0.5}] [expr {$r2_y - $pad2_hi + 0.05}] \
