@@ -82,7 +82,7 @@ sideband-tenth: netlist layout
 
 sideband-tight: netlist layout
 	mkdir -p build/records
-	signoff sim signoff/records/sideband_tran_tight.toml sideband_tran_tight --corner tt --samples 0 \
+	signoff sim signoff/records/sideband_tran_tight.toml sideband_tran_tight --corner tt --samples 0 --at tight=1 \
 	  --out build/records/sideband_tight > build/records/sideband_tight.log 2>&1 || { cat build/records/sideband_tight.log; exit 1; }
 	cat build/records/sideband_tight.log
 

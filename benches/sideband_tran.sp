@@ -21,6 +21,13 @@ sideband_tran: supply-ripple sideband of the 16 dB state, S21 estimate and two-c
 .param side=0
 .param carrier=2e9
 
+* tight=1 gives the reference settings of the record run outside CI: reltol
+* 1e-5 and a maximum step of 1/64 carrier period under truncation-error
+* control. They are set in .control, because .options takes no parameter,
+* and after every reset, which drops them.
+.param tight=0
+.csparam tight={tight}
+
 * Supplies
 * side steps the rippled copy's supply by -ripple, 0 and +ripple for the
 * S21 estimate. The clean copy stays at vdd.
@@ -63,6 +70,9 @@ set filetype=ascii
 foreach step -1 0 1
   alterparam side = $step
   reset
+  if tight > 0.5
+    option reltol=1e-5 abstol=1e-12 vntol=1e-8 trtol=7
+  end
   sp lin 1 2e9 2e9
   let vdd = 0*frequency + @vrippled[dc]
   write sideband_est.raw s_2_1 vdd
@@ -78,7 +88,12 @@ unset appendwrite
 alterparam side = 0
 reset
 save v(out_rippled) v(out_clean)
-tran 15.625p 1.1u 0 15.625p
+if tight > 0.5
+  option reltol=1e-5 abstol=1e-12 vntol=1e-8 trtol=7
+  tran 7.8125p 1.1u 0 7.8125p
+else
+  tran 15.625p 1.1u 0 15.625p
+end
 let ripple = 0*time + @vrippled[sin][1]
 write sideband_tran.raw v(out_rippled) v(out_clean) ripple
 .endc
