@@ -158,7 +158,9 @@ three configurations in signoff/, which include the locked rows in
 signoff/*.limits.toml, checks DRC and LVS of the drawn cells and extracts
 them. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending
-with its reason.
+with its reason. The configurations of the whole chain (atten, crossings
+and the two records) also include signoff/chain.toml, which holds their
+cells and solver setting.
 
 ## 5. Design notes
 
