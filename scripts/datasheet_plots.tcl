@@ -175,14 +175,8 @@ proc datasheet::load_sweep {path} {
         error "$path: column line '$sweep_header' not found"
     }
 
-    set missing {}
-    for {set state 0} {$state < $states} {incr state} {
-        if {![dict exists $rows $state]} {
-            lappend missing $state
-        }
-    }
-    if {[llength $missing] > 0} {
-        error "$path: states missing: [join $missing {, }]"
+    if {[catch {metrics::require_states $rows $states} message]} {
+        error "$path: $message"
     }
     set frequencies [lsort -real [lmap row [dict get $rows 0] {lindex $row 0}]]
     if {[llength [lsort -unique -real $frequencies]] != [llength $frequencies]} {
@@ -296,6 +290,38 @@ proc datasheet::render {scratch terminal name target title body} {
     return $target
 }
 
+# Body of a figure: axis labels and ranges, further settings, one plot
+# command over the curves.
+proc datasheet::template {xlabel ylabel xrange yrange settings curves} {
+    set text "\nset xlabel [datasheet::literal $xlabel]\n"
+    append text "set ylabel [datasheet::literal $ylabel]\n"
+    append text "set xrange \[$xrange\]\n"
+    append text "set yrange \[$yrange\]\n"
+    foreach line $settings {
+        append text "$line\n"
+    }
+    append text "plot [join $curves ", \\\n     "]\n"
+    return $text
+}
+
+# A curve with points for each data column from the second on, titled in turn
+proc datasheet::column_curves {file titles size} {
+    set curves {}
+    set column 2
+    foreach title $titles {
+        lappend curves "[datasheet::literal $file] using 1:$column\
+            with linespoints pt 7 ps $size title [datasheet::literal $title]"
+        incr column
+    }
+    return $curves
+}
+
+# Dashed black line at a limit, with no key entry when the title is empty
+proc datasheet::limit_line {value {title ""}} {
+    set key [expr {$title eq "" ? "notitle" : "title [datasheet::literal $title]"}]
+    return "$value with lines dt 2 lw 1.5 lc 'black' $key"
+}
+
 # ------------------------------------------------------------------------------
 #  Figures
 # ------------------------------------------------------------------------------
@@ -317,16 +343,16 @@ proc datasheet::state_curves {file curves} {
     }
     datasheet::write_file $file $data
 
-    set body "set rmargin 7\nset ytics nomirror\nunset key\n"
-    append body "set label 1 'State' at graph 1, graph 1 offset 0.8,0.9 left font ',9'\n"
+    set settings {"set rmargin 7" "set ytics nomirror" "unset key"}
+    lappend settings "set label 1 'State' at graph 1, graph 1 offset 0.8,0.9 left font ',9'"
     set tag 10
     foreach state {0 8 16 24 32 40 48 56 63} {
-        append body [format "set label %d '%d' at graph 1, first %.4f offset 0.8,0 left font ',9'\n" \
+        lappend settings [format "set label %d '%d' at graph 1, first %.4f offset 0.8,0 left font ',9'" \
             $tag $state [lindex $ends $state]]
         incr tag
     }
-    append body "plot [datasheet::literal $file] using 1:2 with lines lc rgb 'black' lw 0.8 notitle\n"
-    return $body
+    set curve "[datasheet::literal $file] using 1:2 with lines lc rgb 'black' lw 0.8 notitle"
+    return [list $settings $curve]
 }
 
 proc datasheet::attenuation {scratch terminal target run caption} {
@@ -336,14 +362,9 @@ proc datasheet::attenuation {scratch terminal target run caption} {
         dict set curves $state [lmap frequency [dict get $run frequencies] \
             atten [dict get $run atten $state] {list $frequency $atten}]
     }
-    set body {
-set xlabel 'Frequency (GHz)'
-set ylabel 'Attenuation (dB)'
-set xrange [1:3]
-set yrange [0:*]
-set ytics 4
-}
-    append body [datasheet::state_curves [file join $scratch attenuation.dat] $curves]
+    lassign [datasheet::state_curves [file join $scratch attenuation.dat] $curves] settings curve
+    set body [datasheet::template "Frequency (GHz)" "Attenuation (dB)" 1:3 0:* \
+        [linsert $settings 0 "set ytics 4"] [list $curve]]
     datasheet::render $scratch $terminal attenuation $target \
         [list "Attenuation of all 64 states" $caption] $body
 }
@@ -379,24 +400,12 @@ proc datasheet::error_figure {scratch terminal target runs caption} {
     set file [file join $scratch error.dat]
     datasheet::write_file $file $data
 
-    set curves {}
-    set column 2
-    foreach name $names {
-        lappend curves "[datasheet::literal $file] using 1:$column\
-            with linespoints pt 7 ps 0.6 title [datasheet::literal $name]"
-        incr column
-    }
+    set curves [datasheet::column_curves $file $names 0.6]
     set limit [format %g $rms_limit]
-    lappend curves "$limit with lines dt 2 lw 1.5 lc 'black' title 'limit $limit dB'"
+    lappend curves [datasheet::limit_line $limit "limit $limit dB"]
     set top [expr {max(1.25 * $rms_limit, 1.1 * $peak)}]
-    set body [string map [list @TOP@ $top] {
-set xlabel 'Frequency (GHz)'
-set ylabel 'RMS attenuation error (dB)'
-set xrange [1:3]
-set yrange [0:@TOP@]
-set key outside right top vertical
-}]
-    append body "plot [join $curves ", \\\n     "]\n"
+    set body [datasheet::template "Frequency (GHz)" "RMS attenuation error (dB)" 1:3 0:$top \
+        {"set key outside right top vertical"} $curves]
     datasheet::render $scratch $terminal error $target \
         [list "RMS attenuation error over states 1 to 63" $caption] $body
 }
@@ -424,25 +433,14 @@ proc datasheet::phase {scratch terminal target run caption} {
     set file [file join $scratch phase.dat]
     datasheet::write_file $file $data
 
-    set curves {}
-    set column 2
-    foreach frequency $phase_points {
-        lappend curves "[datasheet::literal $file] using 1:$column\
-            with linespoints pt 7 ps 0.5 title '[format %g [expr {$frequency / 1e9}]] GHz'"
-        incr column
-    }
+    set titles [lmap frequency $phase_points {format "%g GHz" [expr {$frequency / 1e9}]}]
+    set curves [datasheet::column_curves $file $titles 0.5]
     set limit [format %g $phase_limit]
-    lappend curves "$limit with lines dt 2 lw 1.5 lc 'black' title 'limit +/-$limit deg'"
-    lappend curves "-$limit with lines dt 2 lw 1.5 lc 'black' notitle"
-    set body [string map [list @SPAN@ [format %.2f [expr {1.25 * $peak}]]] {
-set xlabel 'State'
-set ylabel 'Added phase (deg)'
-set xrange [0:63]
-set xtics 8
-set yrange [-@SPAN@:@SPAN@]
-set key outside right top vertical
-}]
-    append body "plot [join $curves ", \\\n     "]\n"
+    lappend curves [datasheet::limit_line $limit "limit +/-$limit deg"]
+    lappend curves [datasheet::limit_line -$limit]
+    set span [format %.2f [expr {1.25 * $peak}]]
+    set body [datasheet::template "State" "Added phase (deg)" 0:63 -$span:$span \
+        {"set xtics 8" "set key outside right top vertical"} $curves]
     datasheet::render $scratch $terminal phase $target \
         [list "Added phase relative to state 0" $caption] $body
 }
@@ -470,17 +468,13 @@ proc datasheet::match {scratch terminal target run caption} {
     set file [file join $scratch match.dat]
     datasheet::write_file $file $data
 
-    set body [string map [list @DATA@ [datasheet::literal $file] @LIMIT@ [format %g $match_limit] \
-            @TOP@ [expr {ceil($top) + 2.0}]] {
-set xlabel 'Frequency (GHz)'
-set ylabel 'Worst |S11| and |S22| over 64 states (dB)'
-set xrange [1:3]
-set yrange [*:@TOP@]
-set key outside right top vertical
-plot @DATA@ using 1:2 with linespoints pt 7 ps 0.6 title 'worst |S11|', \
-     @DATA@ using 1:3 with linespoints pt 5 ps 0.6 title 'worst |S22|', \
-     @LIMIT@ with lines dt 2 lw 1.5 lc 'black' title 'limit @LIMIT@ dB'
-}]
+    set quoted [datasheet::literal $file]
+    set limit [format %g $match_limit]
+    set curves [list "$quoted using 1:2 with linespoints pt 7 ps 0.6 title 'worst |S11|'" \
+        "$quoted using 1:3 with linespoints pt 5 ps 0.6 title 'worst |S22|'" \
+        [datasheet::limit_line $limit "limit $limit dB"]]
+    set body [datasheet::template "Frequency (GHz)" "Worst |S11| and |S22| over 64 states (dB)" \
+        1:3 *:[expr {ceil($top) + 2.0}] {"set key outside right top vertical"} $curves]
     datasheet::render $scratch $terminal match $target \
         [list "Input and output match, worst state" $caption] $body
 }
@@ -493,20 +487,19 @@ proc datasheet::model_sweep {scratch terminal target sweep} {
         set origin "$model_view, $origin"
     }
     lassign $band low high
+    set low [expr {$low / 1e9}]
+    set high [expr {$high / 1e9}]
     set frequencies [dict get $sweep frequencies]
-    set body [string map [list @LOW@ [expr {$low / 1e9}] @HIGH@ [expr {$high / 1e9}] \
-            @START@ [expr {[metrics::min_of $frequencies] / 1e9}] \
-            @STOP@ [expr {[metrics::max_of $frequencies] / 1e9}]] {
-set xlabel 'Frequency (GHz)'
-set ylabel 'Attenuation (dB)'
-set xrange [@START@:@STOP@]
-set yrange [0:*]
-set ytics 4
-set arrow 1 from @LOW@, graph 0 to @LOW@, graph 1 nohead dt 2 lc 'black'
-set arrow 2 from @HIGH@, graph 0 to @HIGH@, graph 1 nohead dt 2 lc 'black'
-set label 2 'fitted band' at (@LOW@ + @HIGH@) / 2.0, graph 0.95 center front
-}]
-    append body [datasheet::state_curves [file join $scratch model_sweep.dat] [dict get $sweep atten]]
+    set start [expr {[metrics::min_of $frequencies] / 1e9}]
+    set stop [expr {[metrics::max_of $frequencies] / 1e9}]
+    lassign [datasheet::state_curves [file join $scratch model_sweep.dat] [dict get $sweep atten]] \
+        settings curve
+    set band_lines [list "set ytics 4" \
+        "set arrow 1 from $low, graph 0 to $low, graph 1 nohead dt 2 lc 'black'" \
+        "set arrow 2 from $high, graph 0 to $high, graph 1 nohead dt 2 lc 'black'" \
+        "set label 2 'fitted band' at ($low + $high) / 2.0, graph 0.95 center front"]
+    set body [datasheet::template "Frequency (GHz)" "Attenuation (dB)" $start:$stop 0:* \
+        [concat $band_lines $settings] [list $curve]]
     datasheet::render $scratch $terminal model_sweep $target \
         [concat [list "Attenuation of all 64 states, $model_view"] [datasheet::wrap $origin]] $body
 }

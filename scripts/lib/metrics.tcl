@@ -302,6 +302,12 @@ proc metrics::state_table {plots {count 64}} {
         }
         dict set table $state $plot
     }
+    metrics::require_states $table $count
+    return $table
+}
+
+# Refuses a dict keyed by state that lacks any of states 0 .. count - 1.
+proc metrics::require_states {table count} {
     set missing {}
     for {set state 0} {$state < $count} {incr state} {
         if {![dict exists $table $state]} {
@@ -311,7 +317,6 @@ proc metrics::state_table {plots {count 64}} {
     if {[llength $missing] > 0} {
         error "states missing: [join $missing {, }]"
     }
-    return $table
 }
 
 # Frequency list shared by every plot.
