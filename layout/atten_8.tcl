@@ -134,6 +134,10 @@ proc device {generator name x y parameters {turn 0}} {
     }
     box 0um 0um 0um 0um
     magic::gencell sky130::$generator $name {*}$values
+
+    # The generator's cell name carries a suffix of Magic's making, random
+    # in some versions, so the cell takes a name from its instance instead.
+    cellname rename [instance list celldef $name] atten_8_$name
     select cell $name
     if {$turn} {
         rotate 90

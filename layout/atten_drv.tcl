@@ -58,7 +58,11 @@ proc device {kind name width x y options} {
     }
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name {*}$parameters
-    lassign [cellname property [instance list celldef $name] FIXED_BBOX] x1 y1 x2 y2
+
+    # The generator's cell name carries a suffix of Magic's making, random
+    # in some versions, so the cell takes a name from its instance instead.
+    cellname rename [instance list celldef $name] atten_drv_$name
+    lassign [cellname property atten_drv_$name FIXED_BBOX] x1 y1 x2 y2
     return [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
 }
 
