@@ -345,6 +345,38 @@ proc metrics::point_of {frequencies frequency} {
 }
 
 # ------------------------------------------------------------------------------
+#  Text tables
+# ------------------------------------------------------------------------------
+
+# Table as the documents give it: a header row, a rule, then a row a line,
+# with columns padded to their widest cell.
+proc metrics::pipe_table {header rows} {
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            error "table row of [llength $row] cells under [llength $header] headings"
+        }
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set lines {}
+    foreach row [concat [list $header] $rows] {
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format "%-*s" $width $cell]
+        }
+        lappend lines "| [join $cells { | }] |"
+        if {[llength $lines] == 1} {
+            lappend lines "|[join [lmap width $widths {string repeat - [expr {$width + 2}]}] |]|"
+        }
+    }
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------
 
