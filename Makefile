@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots clean
+.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots section-terms section-wiring chain-bits clean
 
 all: netlist layout model
 
@@ -105,6 +105,66 @@ datasheet-plots:
 	tclsh scripts/datasheet_plots.tcl --typical $(SPARAMS)/tt/sparams.raw \
 	  $(foreach corner,$(CORNERS),--corner $(corner)=$(SPARAMS)/$(corner)/sparams.raw) \
 	  --sweep build/records/model_sweep/model_sweep.csv --run $(RUN) --out doc
+
+# Terms of a switched T section alone at the five corners and seven
+# crossings: CELL is 8, 4 or 2, VIEW extracted (atten_8 only) or schematic
+TERMS_CASES := tt,ss_cold,ss_hot,ff_hot,ff_cold,ss_hot_plow,ff_cold_phigh,ff_hot_lowv,$(RECORD_CORNERS)
+CELL ?= 8
+VIEW ?= $(if $(filter 8,$(CELL)),extracted,schematic)
+TERMS_OUT = build/records/terms_$(CELL)_$(VIEW)
+
+# Fixed wiring of the extracted atten_8 from make section-wiring: shunt arm
+# resistance (ohm) and capacitance across MS1 (fF)
+WIRE_OHM := 3.10
+WIRE_FF  := 66.7
+
+section-terms: netlist layout
+	@case "$(CELL)-$(VIEW)" in 8-extracted|[248]-schematic) ;; \
+	  *) echo "CELL is 8, 4 or 2, and VIEW is extracted (CELL 8 only) or schematic"; exit 1 ;; esac
+	mkdir -p build/records
+	signoff sim signoff/records/section_cases.toml terms_$(CELL) --corner $(TERMS_CASES) --samples 0 -j 2 \
+	  $(if $(filter schematic,$(VIEW)),--schematic) --out $(TERMS_OUT) > $(TERMS_OUT).log 2>&1 || { cat $(TERMS_OUT).log; exit 1; }
+	tclsh scripts/section_terms.tcl $(TERMS_OUT)/spec/terms_$(CELL) \
+	  $(if $(filter extracted,$(VIEW)),--wire-ohm $(WIRE_OHM) --wire-ff $(WIRE_FF)) \
+	  --csv $(TERMS_OUT).csv > $(TERMS_OUT).md
+	cat $(TERMS_OUT).md
+
+section-wiring: netlist layout
+	mkdir -p build/records
+	for view in extracted schematic; do \
+	  signoff sim signoff/records/section_cases.toml terms_wiring --corner tt --samples 0 -j 1 \
+	    $$(test $$view = schematic && echo --schematic) --out build/records/wiring_$$view \
+	    > build/records/wiring_$$view.log 2>&1 || { cat build/records/wiring_$$view.log; exit 1; }; \
+	done
+	tclsh scripts/section_wiring.tcl build/records/wiring_extracted/spec/terms_wiring/tt/run.log \
+	  build/records/wiring_schematic/spec/terms_wiring/tt/run.log \
+	  build/records/wiring_extracted/spec/terms_wiring/tt/cells.spice
+
+# Chain error by bit at the five corners and seven crossings, from sparams
+# runs of the three configurations that hold them (NAME:CONFIG:CASES)
+comma := ,
+CHAIN_OUT := build/records/chain_bits
+CHAIN_RUNS := corners:signoff/atten.toml:tt,ss_cold,ss_hot,ff_hot,ff_cold \
+  crossings:signoff/crossings.toml:ss_hot_plow,ff_cold_phigh,ff_hot_lowv \
+  more:signoff/records/crossings_more.toml:$(RECORD_CORNERS)
+CHAIN_CASES := $(foreach run,$(CHAIN_RUNS),$(foreach case,$(subst $(comma), ,$(word 3,$(subst :, ,$(run)))),\
+  --case $(case)=$(CHAIN_OUT)/$(word 1,$(subst :, ,$(run)))/spec/sparams/$(case)/sparams.raw))
+
+# signoff sim exits 1 when a row misses, as the crossings do, so every case
+# is checked for its printed figures instead.
+chain-bits: netlist layout
+	mkdir -p $(CHAIN_OUT)
+	for run in $(CHAIN_RUNS); do \
+	  IFS=: read name config cases <<< "$$run"; \
+	  signoff sim $$config sparams --corner $$cases --samples 0 -j 2 --out $(CHAIN_OUT)/$$name \
+	    > $(CHAIN_OUT)/$$name.log 2>&1; \
+	  for case in $${cases//,/ }; do \
+	    grep -q "^sparams $$case: il_ref_db=" $(CHAIN_OUT)/$$name.log \
+	      || { cat $(CHAIN_OUT)/$$name.log; echo "no sparams figures at $$case"; exit 1; }; \
+	  done; \
+	done
+	tclsh scripts/bit_split.tcl $(CHAIN_CASES) --csv $(CHAIN_OUT).csv > $(CHAIN_OUT).md
+	cat $(CHAIN_OUT).md
 
 ci: netlist layout model test signoff
 
