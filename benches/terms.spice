@@ -30,32 +30,35 @@ Vport2 b 0 dc 0 ac 1 portnum 2 z0 50
 * Lone devices
 * ==========================================================================
 
-.subckt terms_switch d g s body width=1 fingers=1
-Xdevice d g s body sky130_fd_pr__nfet_01v8 L=0.15 W={width} nf={fingers}
+* Each switch has its gate on its RG and its body on its RB, as in the
+* cell. With the gates tied straight to vdd the operating point fails gmin
+* stepping at ff and -40 C.
+.subckt terms_switch d g s width=1 fingers=1 gate_l=1 body_l=1
+Xdevice d gate s body sky130_fd_pr__nfet_01v8 L=0.15 W={width} nf={fingers}
 + ad={int((fingers+1)/2)*width/fingers*0.29} as={int((fingers+2)/2)*width/fingers*0.29}
 + pd={2*int((fingers+1)/2)*(width/fingers+0.29)} ps={2*int((fingers+2)/2)*(width/fingers+0.29)}
 + nrd={0.29/width} nrs={0.29/width} sa=0 sb=0 sd=0
+Xgate g gate 0 sky130_fd_pr__res_high_po W=0.35 L={gate_l}
+Xbody 0 body 0 sky130_fd_pr__res_high_po W=0.35 L={body_l}
 .ends terms_switch
 
-* MS1 on, 1 mA
-Xon_ms1 on_ms1 vdd 0 0 terms_switch width={ms1_w} fingers={ms1_nf}
-Ion_ms1 0 on_ms1 dc 1m
+* MS1 on
+Xon_ms1 on_ms1 vdd 0 terms_switch width={ms1_w} fingers={ms1_nf} gate_l={rg1_l} body_l={rb1_l}
+Ion_ms1 0 on_ms1 dc 0 ac 1
 
-* MS2 stack on, 1 mA
-Xon_ms2a on_ms2 vdd on_mid 0 terms_switch width={ms2_w} fingers={ms2_nf}
-Xon_ms2b on_mid vdd 0 0 terms_switch width={ms2_w} fingers={ms2_nf}
-Ion_ms2 0 on_ms2 dc 1m
+* MS2 stack on
+Xon_ms2a on_ms2 vdd on_mid terms_switch width={ms2_w} fingers={ms2_nf} gate_l={rg2_l} body_l={rb2_l}
+Xon_ms2b on_mid vdd 0 terms_switch width={ms2_w} fingers={ms2_nf} gate_l={rg2_l} body_l={rb2_l}
+Ion_ms2 0 on_ms2 dc 0 ac 1
 
-* MS1 off, gate and body on their resistors
-Xoff_ms1 off_a off_g off_b off_body terms_switch width={ms1_w} fingers={ms1_nf}
-Xoff_rg off_g 0 0 sky130_fd_pr__res_high_po W=0.35 L={rg1_l}
-Xoff_rb 0 off_body 0 sky130_fd_pr__res_high_po W=0.35 L={rb1_l}
+* MS1 off
+Xoff_ms1 off_a 0 off_b terms_switch width={ms1_w} fingers={ms1_nf} gate_l={rg1_l} body_l={rb1_l}
 Voff_a off_a 0 dc 0 ac 1
 Voff_b off_b 0 dc 0
 
-* R2 unit, 1 mA, and CC
+* R2 unit and CC
 Xunit_r2 unit_r2 0 0 sky130_fd_pr__res_high_po W={r2_w} L={r2_l}
-Iunit_r2 0 unit_r2 dc 1m
+Iunit_r2 0 unit_r2 dc 0 ac 1
 Xunit_cc unit_cc 0 sky130_fd_pr__cap_mim_m3_1 W={cc_w} L={cc_l}
 Vunit_cc unit_cc 0 dc 0 ac 1
 
@@ -90,11 +93,13 @@ sp lin 3 1e9 3e9
 set bridge_run = $curplot
 
 * Lone devices
-* The probe currents are the 1 mA of the sources above.
-op
-let ron_ms1_ohm = v(on_ms1)/1e-3
-let rsw_ms2_ohm = v(on_ms2)/1e-3
-let r2_unit_ohm = v(unit_r2)/1e-3
+* The resistances are the real parts of the node voltages for a unit AC
+* current at 1 MHz, at zero DC current as in the section. With a DC probe
+* current the operating point of the on switches fails at ff and -40 C.
+ac lin 1 1e6 1e6
+let ron_ms1_ohm = real(v(on_ms1))
+let rsw_ms2_ohm = real(v(on_ms2))
+let r2_unit_ohm = real(v(unit_r2))
 print ron_ms1_ohm rsw_ms2_ohm r2_unit_ohm
 
 ac lin 1 2e9 2e9

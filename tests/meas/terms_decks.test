@@ -44,7 +44,7 @@ proc compare {deck sheet shunt_name} {
     set params [deck_params $deck]
     set checks [list \
         ms1_w MS1 W  ms1_nf MS1 nf  rg1_l RG1 L  rb1_l RB1 L \
-        ms2_w MS2A W  ms2_nf MS2A nf  r2_w $shunt_name W  r2_l $shunt_name L \
+        ms2_w MS2A W  ms2_nf MS2A nf  rg2_l RG2A L  rb2_l RB2A L  r2_w $shunt_name W  r2_l $shunt_name L \
         cc_w CC W  cc_l CC L]
     set wrong {}
     foreach {param name key} $checks {
@@ -57,11 +57,9 @@ proc compare {deck sheet shunt_name} {
             lappend wrong "$param [dict get $params $param], $name $key $value"
         }
     }
-    foreach {second first} {MS2B MS2A} {
-        foreach key {W nf L} {
-            if {[dict get [instance $sheet $second] $key] != [dict get [instance $sheet $first] $key]} {
-                lappend wrong "$second $key differs from $first"
-            }
+    foreach {second first key} {MS2B MS2A W  MS2B MS2A nf  MS2B MS2A L  RG2B RG2A L  RB2B RB2A L} {
+        if {[dict get [instance $sheet $second] $key] != [dict get [instance $sheet $first] $key]} {
+            lappend wrong "$second $key differs from $first"
         }
     }
     return $wrong
