@@ -94,8 +94,8 @@ set bridge_run = $curplot
 
 * Lone devices
 * The resistances are the real parts of the node voltages for a unit AC
-* current at 1 MHz, at zero DC current as in the section. With a DC probe
-* current the operating point of the on switches fails at ff and -40 C.
+* current at 1 MHz, at zero bias as in the section. A 1 mA DC probe current
+* failed the operating point of the on switches at ff and -40 C.
 ac lin 1 1e6 1e6
 let ron_ms1_ohm = real(v(on_ms1))
 let rsw_ms2_ohm = real(v(on_ms2))
