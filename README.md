@@ -132,7 +132,8 @@ signoff/pending:
 
 `.ci/run` installs what is missing and runs `make ci`. The records that are
 too long for CI are make targets, listed in the following table. Their
-results are recorded in doc/failures.rst and doc/datasheet.rst.
+results are recorded in doc/failures.rst, doc/datasheet.rst and
+doc/section_terms.rst.
 
 | Target | What it runs |
 |--------|--------------|
@@ -142,6 +143,9 @@ results are recorded in doc/failures.rst and doc/datasheet.rst.
 | make compensation | the 16 dB bit's added phase with and without the Cc of atten_8, schematic, tt |
 | make model-record | the model bench at MODEL_CORNER (default tt), then the Verilog-A chain over the 64 states from 0.5 to 4 GHz (build/records/model_sweep) and a Touchstone file for each state (build/touchstone) |
 | make datasheet-plots RUN=NAME | the datasheet curves in doc/ from the sparams runs of a signoff run (SPARAMS, default build/signoff/atten/spec/sparams) and the model record |
+| make section-terms CELL=8 | atten_8 alone at the five corners and seven crossings, its step and added phase split into their terms (CELL 4 or 2, VIEW=schematic for the schematic) |
+| make section-wiring | the fixed shunt-arm resistance and bridge capacitance of the extracted atten_8 that section-terms uses |
+| make chain-bits | sparams of the chain at the same 12 cases and its error split by bit |
 | make layout | build/layout/atten_8.gds and atten_drv.gds from layout/ |
 | make model | build/model/*.osdi from model/*.va by OpenVAF |
 
@@ -180,7 +184,11 @@ scale with the passives, and the lag of Cc scales with R1 times Cc while
 the lead it cancels does not. Three recorded attempts (re-centring over
 every corner, a narrower stack, a wider stack and switch) showed the trade
 of on resistance against off capacitance in nfet_01v8, so both rows stand
-in signoff/pending with their figures.
+in signoff/pending with their figures. doc/section_terms.rst splits these
+errors: at every crossing the 16 dB bit sets both rows, and in atten_8 the
+shunt arm's resistance, the reference state's loss and the lead across MS1
+against the lag of R1 times Cc each give about a third of the phase error
+at 3 GHz, while the shunt arm gives most of the step error at 1 GHz.
 
 The Verilog-A model in model/ has one module for each section type (a pi of
 R, L and C whose elements switch with the state pin) and one for the
@@ -204,6 +212,7 @@ under the estimate.
 | xschem/sections.rst | phase equations of the sections and the sizing of Cc |
 | doc/design_review.rst | review findings of the plan and the benches that cover them |
 | doc/failures.rst | design failures met, with cause and fix |
+| doc/section_terms.rst | error terms of the sections and the chain by bit at the corners and crossings |
 | doc/datasheet.rst | the datasheet |
 | doc/attenuation.png, error.png, phase.png, match.png, model_sweep.png | the datasheet curves |
 | doc/atten_8.png, doc/atten_drv.png | the drawn cells |
