@@ -147,6 +147,76 @@ proc metrics::crossing {x0 y0 x1 y1 target} {
 }
 
 # ------------------------------------------------------------------------------
+#  Band figures of the 64 states
+# ------------------------------------------------------------------------------
+
+# The S-parameter vectors are lists indexed by state of lists indexed by
+# point of {re im}. The result is a dict of the figures that sparams_post
+# prints, in its order.
+proc metrics::band_figures {s21 s11 s22 frequencies lsb} {
+    set il_ref     {}
+    set rms_error  {}
+    set phase_peak {}
+    set spread     {}
+    set phase_rms  {}
+    set s11_db     {}
+    set s22_db     {}
+    set states [llength $s21]
+
+    # per frequency
+    set point 0
+    foreach frequency $frequencies {
+        set reference [lindex $s21 0 $point]
+        set a0 [metrics::atten_db $reference]
+        lappend il_ref $a0
+
+        set attens [list $a0]
+        set phases {}
+        for {set state 1} {$state < $states} {incr state} {
+            set s21_state [lindex $s21 $state $point]
+            lappend attens [metrics::atten_db $s21_state]
+            lappend phases [metrics::relative_phase_deg $s21_state $reference]
+        }
+        lappend rms_error [metrics::rms [metrics::step_errors $attens $lsb]]
+        lappend phase_peak [metrics::max_of [lmap phase $phases {expr {abs($phase)}}]]
+        lappend spread [expr {max(0.0, [metrics::max_of $phases]) - min(0.0, [metrics::min_of $phases])}]
+        lappend phase_rms [metrics::rms $phases]
+
+        for {set state 0} {$state < $states} {incr state} {
+            lappend s11_db [metrics::db20_clipped [metrics::magnitude [lindex $s11 $state $point]]]
+            lappend s22_db [metrics::db20_clipped [metrics::magnitude [lindex $s22 $state $point]]]
+        }
+        incr point
+    }
+
+    set worst [metrics::max_index $rms_error]
+    return [dict create \
+        il_ref_db          [metrics::max_of $il_ref] \
+        rms_error_db       [lindex $rms_error $worst] \
+        rms_error_freq_ghz [expr {[lindex $frequencies $worst] / 1e9}] \
+        phase_error_deg    [metrics::max_of $phase_peak] \
+        phase_spread_deg   [metrics::max_of $spread] \
+        phase_rms_deg      [metrics::max_of $phase_rms] \
+        s11_db             [metrics::max_of $s11_db] \
+        s22_db             [metrics::max_of $s22_db]]
+}
+
+# S21, S11 and S22 of every state of a sparams raw file, as a dict of
+# frequencies, s21, s11 and s22 in the form that band_figures takes.
+proc metrics::state_sparams {plots {count 64}} {
+    set table [metrics::state_table $plots $count]
+    set vectors [dict create frequencies [metrics::common_frequencies $plots]]
+    foreach name {s21 s11 s22} vector {s_2_1 s_1_1 s_2_2} {
+        set values {}
+        for {set state 0} {$state < $count} {incr state} {
+            lappend values [raw::complex [dict get $table $state] $vector]
+        }
+        dict set vectors $name $values
+    }
+    return $vectors
+}
+
+# ------------------------------------------------------------------------------
 #  Waveforms
 # ------------------------------------------------------------------------------
 
