@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots clean
+.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots centre-baseline centre clean
 
 all: netlist layout model
 
@@ -105,6 +105,29 @@ datasheet-plots:
 	tclsh scripts/datasheet_plots.tcl --typical $(SPARAMS)/tt/sparams.raw \
 	  $(foreach corner,$(CORNERS),--corner $(corner)=$(SPARAMS)/$(corner)/sparams.raw) \
 	  --sweep build/records/model_sweep/model_sweep.csv --run $(RUN) --out doc
+
+# Centring of the pads and inductors from a linear model over many cases
+# centre-baseline runs sparams at the five corners and the seven crossings
+# into CENTRE_SIGNOFF; centre perturbs every knob of CENTRE_KNOBS in copies
+# of the CENTRE_RUNS run folders, solves and verifies on the full grid.
+CENTRE_JOBS     ?= 2
+CENTRE_KNOBS    ?= scripts/centre.knobs
+CENTRE_SIGNOFF  := build/centre/signoff
+CENTRE_RUNS     ?= $(CENTRE_SIGNOFF)/corners $(CENTRE_SIGNOFF)/crossings $(CENTRE_SIGNOFF)/crossings_more
+CENTRE_OPTIONS  ?= --primary tt,ss_cold,ss_hot,ff_hot,ff_cold --primary-match -12 --match -10
+
+centre-baseline: netlist layout
+	mkdir -p $(CENTRE_SIGNOFF)
+	signoff sim signoff/atten.toml sparams --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 \
+	  -j $(CENTRE_JOBS) --out $(CENTRE_SIGNOFF)/corners > $(CENTRE_SIGNOFF)/corners.log 2>&1 || { cat $(CENTRE_SIGNOFF)/corners.log; exit 1; }
+	signoff sim signoff/crossings.toml sparams --corner ss_hot_plow,ff_cold_phigh,ff_hot_lowv --samples 0 \
+	  -j $(CENTRE_JOBS) --out $(CENTRE_SIGNOFF)/crossings > $(CENTRE_SIGNOFF)/crossings.log 2>&1 || { cat $(CENTRE_SIGNOFF)/crossings.log; exit 1; }
+	signoff sim signoff/records/crossings_more.toml sparams --corner $(RECORD_CORNERS) --samples 0 \
+	  -j $(CENTRE_JOBS) --out $(CENTRE_SIGNOFF)/crossings_more > $(CENTRE_SIGNOFF)/crossings_more.log 2>&1 || { cat $(CENTRE_SIGNOFF)/crossings_more.log; exit 1; }
+
+centre:
+	tclsh scripts/centre.tcl all --knobs $(CENTRE_KNOBS) --out build/centre --jobs $(CENTRE_JOBS) \
+	  $(CENTRE_OPTIONS) $(CENTRE_RUNS)
 
 ci: netlist layout model test signoff
 

@@ -142,6 +142,8 @@ results are recorded in doc/failures.rst and doc/datasheet.rst.
 | make compensation | the 16 dB bit's added phase with and without the Cc of atten_8, schematic, tt |
 | make model-record | the model bench at MODEL_CORNER (default tt), then the Verilog-A chain over the 64 states from 0.5 to 4 GHz (build/records/model_sweep) and a Touchstone file for each state (build/touchstone) |
 | make datasheet-plots RUN=NAME | the datasheet curves in doc/ from the sparams runs of a signoff run (SPARAMS, default build/signoff/atten/spec/sparams) and the model record |
+| make centre-baseline | sparams at the five corners and the seven crossings into build/centre/signoff, the run folders of make centre |
+| make centre | the centring of the knobs in CENTRE_KNOBS (default scripts/centre.knobs) over the run folders CENTRE_RUNS: one perturbation run per knob and case at 1, 1.5, 2, 2.5 and 3 GHz, a search on the linear model, and a verify run of every case on the full grid, into build/centre |
 | make layout | build/layout/atten_8.gds and atten_drv.gds from layout/ |
 | make model | build/model/*.osdi from model/*.va by OpenVAF |
 
@@ -170,7 +172,10 @@ without the Cc of atten_8 (schematic, tt).
 The pads and every Cc were centred on the chain with the extracted
 atten_8, from a linear model of all 64 states at the five corners and the
 three crossings, with the five corners held first (doc/failures.rst
-sections 9 and 12). The drawn atten_8 carries about 67 fF of wiring
+sections 9 and 12). scripts/centre.tcl (make centre) builds that model from
+copies of signoff's sparams run folders, with its knobs (the instance
+parameters that it varies) read from a file, and judges every case with
+the figures of scripts/sparams_post.tcl. The drawn atten_8 carries about 67 fF of wiring
 across MS1 and 107 to 137 fF across each half of its stack, so its Cc is
 18.26 um square.
 
