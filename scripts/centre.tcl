@@ -206,6 +206,20 @@ proc tool::model {values} {
         }
     }
 
+    # knobs of the model, each perturbed by its step as written
+    set model [dict create frequencies {} knobs {} cases {}]
+    dict for {knob settings} $knobs {
+        set base [dict get $baseline $knob]
+        lassign [dict get $settings range] low high
+        if {$base < $low || $base > $high} {
+            error "knob $knob: baseline $base lies outside its range $low to $high"
+        }
+        set written [knobs::number [knobs::format_number [expr {$base + [dict get $settings step]}]]]
+        dict set model knobs $knob [dict merge $settings [dict create base $base \
+            perturbed $written step [expr {$written - $base}] \
+            low [expr {$low - $base}] high [expr {$high - $base}]]]
+    }
+
     # signoff's own results on the full grid
     set full [dict create]
     dict for {name folder} $cases {
@@ -214,43 +228,29 @@ proc tool::model {values} {
 
     # copies: the unedited baseline and one per knob, on the reduced grid
     set runs {}
-    set applied [dict create]
     dict for {name folder} $cases {
-        set raw [centre::raw_name $folder]
         foreach knob [concat base [dict keys $knobs]] {
             set target [file join $out runs $name $knob]
             centre::copy_run $folder $target
             set deck [file join $target run.sp]
             centre::write $deck [centre::set_points [centre::slurp $deck] $points]
             if {$knob ne "base"} {
-                set value [expr {[dict get $baseline $knob] + [dict get $knobs $knob step]}]
-                set written [knobs::number [knobs::format_number $value]]
-                knobs::apply $knobs $target [dict create $knob $written]
-                dict set applied $knob [expr {$written - [dict get $baseline $knob]}]
+                knobs::apply $knobs $target [dict create $knob [dict get $model knobs $knob perturbed]]
             }
             lappend runs $target
         }
     }
 
-    set sweeps [lsearch -all -inline -regexp [split [centre::slurp [file join [lindex [dict values $cases] 0] run.sp]] \n] {^\s*sp\s}]
+    set deck [centre::slurp [file join [lindex [dict values $cases] 0] run.sp]]
+    set sweep [string trim [lsearch -inline -regexp [split $deck \n] {^\s*sp\s}]]
     tool::say "Baseline and perturbation runs: [dict size $cases] cases,\
         [dict size $knobs] knobs, [llength $runs] runs, [dict get $values --jobs] at a time,\
-        on a reduced grid (sp lin $points in place of the deck's '[string trim [lindex $sweeps 0]]')"
+        on a reduced grid (sp lin $points in place of the deck's '$sweep')"
     set started [tool::clock_start]
     centre::run_all $runs [dict get $values --jobs]
-    tool::clock_stop "Runs" $started
+    tool::clock_stop "Baseline and perturbation runs" $started
 
     # slopes
-    set model [dict create frequencies {} knobs {} cases {}]
-    dict for {knob settings} $knobs {
-        set base [dict get $baseline $knob]
-        lassign [dict get $settings range] low high
-        if {$base < $low || $base > $high} {
-            error "knob $knob: baseline $base lies outside its range $low to $high"
-        }
-        dict set model knobs $knob [dict merge $settings [dict create base $base \
-            step [dict get $applied $knob] low [expr {$low - $base}] high [expr {$high - $base}]]]
-    }
     dict for {name folder} $cases {
         set directory [file join $out runs $name]
         set raw [centre::raw_name $folder]
@@ -258,6 +258,8 @@ proc tool::model {values} {
         set frequencies [dict get $base frequencies]
         if {[dict get $model frequencies] eq ""} {
             dict set model frequencies $frequencies
+        } elseif {[dict get $model frequencies] ne $frequencies} {
+            error "case $name ran on other frequencies than the first case"
         }
         set rerun [centre::largest_difference $base \
             [centre::pick_points [dict get $full $name] $frequencies]]
