@@ -13,7 +13,7 @@ namespace eval tool {
     variable usage {centre.tcl model|solve|verify|all --out DIR [options] [RUN ...]
   model   --knobs FILE --out DIR [--jobs N] [--points N] [--bench NAME] RUN ...
   solve   --out DIR [--primary A,B] [--primary-match DB] [--match DB]
-          [--primary-weight W] [--hold MARGIN] [--rms-target DB]
+          [--primary-weight W] [--hold MARGIN] [--reach STEPS] [--rms-target DB]
           [--phase-target DEG] [--lsb DB] [--start STEPS] [--halvings N] [--budget N]
   verify  --knobs FILE --out DIR [--jobs N] [--bench NAME] RUN ...
   all     every option of the three, RUN ...
@@ -32,6 +32,7 @@ folder, whose spec/BENCH/* are taken.}
         --match          number -10
         --primary-weight number 1
         --hold           text   ""
+        --reach          text   ""
         --rms-target     number 0.5
         --phase-target   number 5
         --lsb            number 0.5
@@ -103,6 +104,12 @@ proc tool::parse {arguments} {
     }
     if {[dict get $values --hold] ne ""} {
         dict set values --hold [metrics::number [dict get $values --hold] --hold]
+    }
+    if {[dict get $values --reach] ne ""} {
+        dict set values --reach [metrics::number [dict get $values --reach] --reach]
+        if {!([dict get $values --reach] > 0.0)} {
+            error "--reach must be positive"
+        }
     }
     foreach option {--rms-target --phase-target --lsb --start --primary-weight} {
         if {!([dict get $values $option] > 0.0)} {
@@ -311,7 +318,8 @@ proc tool::settings {values model} {
     }
     set settings [dict create lsb [dict get $values --lsb] \
         rms_target [dict get $values --rms-target] phase_target [dict get $values --phase-target] \
-        primary $primary hold [dict get $values --hold] start [dict get $values --start] \
+        primary $primary hold [dict get $values --hold] reach [dict get $values --reach] \
+        start [dict get $values --start] \
         halvings [dict get $values --halvings] budget [dict get $values --budget] \
         weights {} limits {}]
     foreach name $names {
@@ -341,6 +349,9 @@ proc tool::solve {values} {
             [dict get $values --primary-weight]"
     } else {
         set how "every case together"
+    }
+    if {[dict get $settings reach] ne ""} {
+        append how ", every knob within [dict get $settings reach] steps of its baseline"
     }
     tool::say "\nSolve on the linear model at [tool::grid_text [dict get $model frequencies]] GHz:\
         worst of max(rms error / [dict get $settings rms_target] dB,\

@@ -494,14 +494,25 @@ proc centre::search {model settings current judged caps start halvings budget} {
 # Centring over the cases of the model from no change. settings holds lsb,
 # rms_target, phase_target, weights and limits (per case), primary (case
 # names), hold (a margin in cost, or "" to judge every case together),
-# start, halvings and budget. A case whose match already misses its limit
-# at the start is held at its start value instead. Returns a dict of
-# changes, limits, stages and evaluations.
+# reach (the largest change in perturbation steps, or "" for the knob
+# ranges alone), start, halvings and budget. A case whose match already
+# misses its limit at the start is held at its start value instead.
+# Returns a dict of changes, limits, stages and evaluations.
 proc centre::solve {model settings} {
     set names [dict keys [dict get $model cases]]
     set changes [dict create]
     foreach knob [dict keys [dict get $model knobs]] {
         dict set changes $knob 0.0
+    }
+
+    # reach of the linear model
+    set reach [dict get $settings reach]
+    if {$reach ne ""} {
+        dict for {knob settings_knob} [dict get $model knobs] {
+            set span [expr {$reach * [dict get $settings_knob step]}]
+            dict set model knobs $knob low [expr {max([dict get $settings_knob low], -$span)}]
+            dict set model knobs $knob high [expr {min([dict get $settings_knob high], $span)}]
+        }
     }
     set start [dict get $settings start]
     set halvings [dict get $settings halvings]

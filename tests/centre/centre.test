@@ -263,7 +263,7 @@ proc synthetic_model {cases {count 1} {low -1.0} {high 1.0}} {
 }
 
 proc synthetic_settings {model args} {
-    set settings [dict create lsb 0.5 rms_target 0.5 phase_target 5.0 primary {} hold "" \
+    set settings [dict create lsb 0.5 rms_target 0.5 phase_target 5.0 primary {} hold "" reach "" \
         start 4 halvings 10 budget 4000 weights {} limits {}]
     foreach name [dict keys [dict get $model cases]] {
         dict set settings weights $name 1.0
@@ -334,6 +334,16 @@ test centre-solve-range {an optimum beyond the range stops at its end} -body {
     set model [synthetic_model [dict create a [synthetic_case {0.4}]] 1 -0.5 0.25]
     changes_of [centre::solve $model [synthetic_settings $model]]
 } -result 0.250
+
+test centre-solve-reach {a reach of 2 steps of 0.1 stops the knob at 0.2} -body {
+    set model [synthetic_model [dict create a [synthetic_case {0.4}]]]
+    changes_of [centre::solve $model [synthetic_settings $model reach 2.0]]
+} -result 0.200
+
+test centre-solve-reach-range {the knob range still binds inside the reach} -body {
+    set model [synthetic_model [dict create a [synthetic_case {-0.4}]] 1 -0.15 1.0]
+    changes_of [centre::solve $model [synthetic_settings $model reach 2.0]]
+} -result -0.150
 
 test centre-solve-match {S11 rising to its -15 dB limit stops the knob} -body {
     set model [synthetic_model [dict create a [synthetic_case {0.4} 1.0 2.5]]]
