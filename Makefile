@@ -114,7 +114,7 @@ CENTRE_JOBS     ?= 2
 CENTRE_KNOBS    ?= scripts/centre.knobs
 CENTRE_SIGNOFF  := build/centre/signoff
 CENTRE_RUNS     ?= $(CENTRE_SIGNOFF)/corners $(CENTRE_SIGNOFF)/crossings $(CENTRE_SIGNOFF)/crossings_more
-CENTRE_OPTIONS  ?= --primary tt,ss_cold,ss_hot,ff_hot,ff_cold --primary-match -12 --match -10
+CENTRE_OPTIONS  ?= --primary tt,ss_cold,ss_hot,ff_hot,ff_cold --primary-match -12 --match -10 --reach 5
 
 centre-baseline: netlist layout
 	mkdir -p $(CENTRE_SIGNOFF)

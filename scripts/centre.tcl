@@ -11,7 +11,8 @@ source [file join $here lib centre.tcl]
 
 namespace eval tool {
     variable usage {centre.tcl model|solve|verify|all --out DIR [options] [RUN ...]
-  model   --knobs FILE --out DIR [--jobs N] [--points N] [--bench NAME] RUN ...
+  model   --knobs FILE --out DIR [--jobs N] [--points N] [--solver sparse|deck]
+          [--bench NAME] RUN ...
   solve   --out DIR [--primary A,B] [--primary-match DB] [--match DB]
           [--primary-weight W] [--hold MARGIN] [--reach STEPS] [--rms-target DB]
           [--phase-target DEG] [--lsb DB] [--start STEPS] [--halvings N] [--budget N]
@@ -26,6 +27,7 @@ folder, whose spec/BENCH/* are taken.}
         --out            text   ""
         --jobs           count  2
         --points         count  5
+        --solver         text   sparse
         --bench          text   sparams
         --primary        text   ""
         --primary-match  number -12
@@ -98,6 +100,9 @@ proc tool::parse {arguments} {
     }
     if {$stage ni {model verify all} && [llength [dict get $values runs]] > 0} {
         error "the $stage stage takes no run folders"
+    }
+    if {[dict get $values --solver] ni {sparse deck}} {
+        error "--solver must be sparse or deck"
     }
     if {[dict get $values --points] < 2} {
         error "--points must be at least 2"
@@ -191,6 +196,12 @@ proc tool::model {values} {
     set points [dict get $values --points]
     set lsb [dict get $values --lsb]
 
+    foreach reserved {base deck} {
+        if {[dict exists $knobs $reserved]} {
+            error "a knob cannot be named $reserved, the name of a baseline run"
+        }
+    }
+
     # baseline values, equal in every case
     set baseline [dict create]
     dict for {name folder} $cases {
@@ -233,16 +244,28 @@ proc tool::model {values} {
         dict set full $name [centre::load_sparams [file join $folder [centre::raw_name $folder]]]
     }
 
-    # copies: the unedited baseline and one per knob, on the reduced grid
+    # copies on the reduced grid: the unedited baseline and one per knob, and
+    # where the solver is changed the unedited deck as signoff ran it
     set runs {}
+    set resolved 0
     dict for {name folder} $cases {
-        foreach knob [concat base [dict keys $knobs]] {
-            set target [file join $out runs $name $knob]
+        set copies [concat base [dict keys $knobs]]
+        lassign [centre::set_solver [centre::slurp [file join $folder run.sp]]] text changed
+        if {$changed && [dict get $values --solver] eq "sparse"} {
+            set resolved 1
+            lappend copies deck
+        }
+        foreach copy $copies {
+            set target [file join $out runs $name $copy]
             centre::copy_run $folder $target
             set deck [file join $target run.sp]
-            centre::write $deck [centre::set_points [centre::slurp $deck] $points]
-            if {$knob ne "base"} {
-                knobs::apply $knobs $target [dict create $knob [dict get $model knobs $knob perturbed]]
+            set text [centre::set_points [centre::slurp $deck] $points]
+            if {$copy ne "deck" && [dict get $values --solver] eq "sparse"} {
+                lassign [centre::set_solver $text] text
+            }
+            centre::write $deck $text
+            if {$copy ni {base deck}} {
+                knobs::apply $knobs $target [dict create $copy [dict get $model knobs $copy perturbed]]
             }
             lappend runs $target
         }
@@ -253,6 +276,10 @@ proc tool::model {values} {
     tool::say "Baseline and perturbation runs: [dict size $cases] cases,\
         [dict size $knobs] knobs, [llength $runs] runs, [dict get $values --jobs] at a time,\
         on a reduced grid (sp lin $points in place of the deck's '$sweep')"
+    if {$resolved} {
+        tool::say "The baseline and perturbation runs use the sparse solver in place of KLU,\
+            and an unedited copy of each deck is rerun as signoff ran it."
+    }
     set started [tool::clock_start]
     centre::run_all $runs [dict get $values --jobs]
     tool::clock_stop "Baseline and perturbation runs" $started
@@ -268,12 +295,18 @@ proc tool::model {values} {
         } elseif {[dict get $model frequencies] ne $frequencies} {
             error "case $name ran on other frequencies than the first case"
         }
-        set rerun [centre::largest_difference $base \
+        set reference $base
+        set solver 0.0
+        if {[file isdirectory [file join $directory deck]]} {
+            set reference [centre::load_sparams [file join $directory deck $raw]]
+            set solver [centre::largest_difference $base $reference]
+        }
+        set rerun [centre::largest_difference $reference \
             [centre::pick_points [dict get $full $name] $frequencies]]
         if {$rerun > $centre::rerun_limit} {
             error "case $name: the unedited copy differs from its source by $rerun in S"
         }
-        set case [dict create folder $folder base $base rerun $rerun \
+        set case [dict create folder $folder base $base rerun $rerun solver $solver \
             full [centre::figures [dict get $full $name] $lsb] slopes {}]
         dict for {knob settings} $knobs {
             set perturbed [centre::load_sparams [file join $directory $knob $raw]]
@@ -294,12 +327,13 @@ proc tool::model {values} {
     dict for {name case} [dict get $model cases] {
         tool::say [tool::figure_row $name [dict get $case full]]
     }
-    tool::say "\nBaseline of the unedited copies at [tool::grid_text [dict get $model frequencies]] GHz,\
-        with the largest difference from signoff's S-parameters there"
-    tool::say [tool::figure_header "  |dS|"]
+    tool::say "\nBaseline of the model at [tool::grid_text [dict get $model frequencies]] GHz,\
+        with the largest difference in S of the unedited deck from signoff's run\
+        and of the model's solver from the deck's"
+    tool::say [tool::figure_header [format "  %7s  %7s" rerun solver]]
     dict for {name case} [dict get $model cases] {
         tool::say [tool::figure_row $name [centre::figures [dict get $case base] $lsb] \
-            [format "  %.1e" [dict get $case rerun]]]
+            [format "  %7.1e  %7.1e" [dict get $case rerun] [dict get $case solver]]]
     }
     return $model
 }

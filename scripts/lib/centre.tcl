@@ -132,6 +132,23 @@ proc centre::set_points {text points} {
     return [join $lines \n]
 }
 
+# Deck text with KLU replaced by the sparse solver on its .option lines, as
+# {text changed}. KLU leaves noise of about 1e-3 in S on the extracted chain,
+# which swamps the difference of a perturbation run, so the model's runs use
+# the sparse solver.
+proc centre::set_solver {text} {
+    set lines {}
+    set changed 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.options?\s} $line]
+                && [regsub -all -nocase {(\s)klu(?=\s|$)} $line {\1sparse} line]} {
+            set changed 1
+        }
+        lappend lines $line
+    }
+    return [list [join $lines \n] $changed]
+}
+
 proc centre::write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -154,6 +154,14 @@ test centre-points-none {a deck without an sp sweep fails} -body {
     centre::set_points [case_text edit.spice] 5
 } -returnCodes error -result {the deck holds 0 sp sweeps, one expected}
 
+test centre-solver-klu {KLU on an .option line becomes the sparse solver} -body {
+    centre::set_solver ".option seed=1 klu\n.options klu reltol=1e-4\n* klu in a comment\nXklu a b klu"
+} -result [list ".option seed=1 sparse\n.options sparse reltol=1e-4\n* klu in a comment\nXklu a b klu" 1]
+
+test centre-solver-none {a deck without KLU is left as it is} -body {
+    centre::set_solver ".option seed=1\n.end"
+} -result [list ".option seed=1\n.end" 0]
+
 # ------------------------------------------------------------------------------
 #  Judging and the worst
 # ------------------------------------------------------------------------------
@@ -369,11 +377,17 @@ test centre-solve-hold-unknown {a primary case outside the model fails} -body {
 # ------------------------------------------------------------------------------
 
 # A run folder of the test pad with its own raw file, as signoff leaves one.
-proc pad_case {name {deck run.sp}} {
+proc pad_case {name {deck run.sp} {options ""}} {
     set folder [file join [support::path cases] $name]
     file mkdir $folder
     file copy [file join $::cases_dir pad_run cells.spice] $folder
-    file copy [file join $::cases_dir pad_run run.sp] $folder
+    set text [support::slurp [file join $::cases_dir pad_run run.sp]]
+    if {$options ne ""} {
+        set text [string map [list ".include cells.spice" ".include cells.spice\n$options"] $text]
+    }
+    set channel [open [file join $folder run.sp] w]
+    puts -nonewline $channel $text
+    close $channel
     decks::spiceinit $folder
     run_ngspice $folder
     if {$deck ne "run.sp"} {
@@ -431,6 +445,21 @@ test centre-pad-rerun {the unedited copies reproduce the source runs} -body {
     list [dict get $model cases case_c rerun] [llength [dict get $model frequencies]] \
         [format %.4f [dict get $model knobs series step]]
 } -result {0.0 5 0.0100}
+
+test centre-pad-klu {a KLU deck is modelled on the sparse solver and rerun as it stands} -body {
+    set folder [pad_case case_k run.sp ".option klu"]
+    set out [support::path out]
+    set result [centre_run model --knobs [file join $cases_dir pad.knobs] --out $out $folder]
+    if {[dict get $result code] != 0} {
+        error [dict get $result err]
+    }
+    set model [read_data [file join $out model.tcl]]
+    set runs [file join $out runs case_k]
+    list [dict get $model cases case_k rerun] [expr {[dict get $model cases case_k solver] < 1e-9}] \
+        [lsearch -inline -regexp [split [support::slurp [file join $runs base run.sp]] \n] {^\.option}] \
+        [lsearch -inline -regexp [split [support::slurp [file join $runs series run.sp]] \n] {^\.option}] \
+        [lsearch -inline -regexp [split [support::slurp [file join $runs deck run.sp]] \n] {^\.option}]
+} -result {0.0 1 {.option sparse} {.option sparse} {.option klu}}
 
 test centre-pad-edit {a perturbation copy carries its knob's step and the reduced sweep} -body {
     set folder [pad_case case_d]
