@@ -146,6 +146,8 @@ doc/section_terms.rst.
 | make section-terms CELL=8 | atten_8 alone at the five corners and seven crossings, its step and added phase split into their terms (CELL 4 or 2, VIEW=schematic for the schematic) |
 | make section-wiring | the fixed shunt-arm resistance and bridge capacitance of the extracted atten_8 that section-terms uses |
 | make chain-bits | sparams of the chain at the same 12 cases and its error split by bit |
+| make centre-baseline | sparams at the five corners and the seven crossings into build/centre/signoff, the run folders of make centre |
+| make centre | the centring of the knobs in CENTRE_KNOBS (default scripts/centre.knobs) over the run folders CENTRE_RUNS: one perturbation run per knob and case at 1, 1.5, 2, 2.5 and 3 GHz, a search on the linear model, and a verify run of every case on the full grid, into build/centre |
 | make layout | build/layout/atten_8.gds and atten_drv.gds from layout/ |
 | make model | build/model/*.osdi from model/*.va by OpenVAF |
 
@@ -176,7 +178,10 @@ without the Cc of atten_8 (schematic, tt).
 The pads and every Cc were centred on the chain with the extracted
 atten_8, from a linear model of all 64 states at the five corners and the
 three crossings, with the five corners held first (doc/failures.rst
-sections 9 and 12). The drawn atten_8 carries about 67 fF of wiring
+sections 9 and 12). scripts/centre.tcl (make centre) builds that model from
+copies of signoff's sparams run folders, with its knobs (the instance
+parameters that it varies) read from a file, and judges every case with
+the figures of scripts/sparams_post.tcl. The drawn atten_8 carries about 67 fF of wiring
 across MS1 and 107 to 137 fF across each half of its stack, so its Cc is
 18.26 um square.
 
