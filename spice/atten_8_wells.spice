@@ -15,9 +15,14 @@
 * 1.62 to 1.98 V of reverse bias. The kit's pw2dn model divides its series
 * resistance by the area, and at the drawn area that leaves about 1e-12 ohm,
 * which turns solver rounding into body current.
-.subckt atten_8_wells b1 b2a b2b dnw vss
-Xbody1   b1  dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=440.1
-Xbody2a  b2a dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=680.3
-Xbody2b  b2b dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=680.3
-Xdnw     vss dnw  sky130_fd_pr__model__parasitic__diode_ps2dn area=2742.9 perim=484.42
+.subckt atten_8_wells b1 b2a b2b b3 bpa bpb dnw vss
+* Estimates scaled from the width of each pocket's devices at 0.9 um2 per
+* um, until the drawn pockets of layout/atten_8.tcl are measured
+Xbody1   b1  dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=200.0
+Xbody2a  b2a dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=280.0
+Xbody2b  b2b dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=280.0
+Xbody3   b3  dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=340.0
+Xbodypa  bpa dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=640.0
+Xbodypb  bpb dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=640.0
+Xdnw     vss dnw  sky130_fd_pr__model__parasitic__diode_ps2dn area=3500.0 perim=600.0
 .ends atten_8_wells
