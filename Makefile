@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots section-terms section-wiring chain-bits centre-baseline centre clean
+.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots section-terms section-wiring section-variants chain-bits centre-baseline centre clean
 
 all: netlist layout model
 
@@ -128,6 +128,12 @@ section-terms: netlist layout
 	  $(if $(filter extracted,$(VIEW)),--wire-ohm $(WIRE_OHM) --wire-ff $(WIRE_FF)) \
 	  --csv $(TERMS_OUT).csv > $(TERMS_OUT).md
 	cat $(TERMS_OUT).md
+
+# Structure variants of atten_8 on the schematic terms runs, with the drawn
+# wiring of the cell before the change as lumped parts
+section-variants:
+	$(MAKE) section-terms CELL=8 VIEW=schematic > /dev/null
+	python3 scripts/section_variants.py | tee build/records/section_variants.md
 
 section-wiring: netlist layout
 	mkdir -p build/records

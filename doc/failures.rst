@@ -284,3 +284,67 @@ part of the bridge's susceptance, so the bridge capacitance can exceed
 the susceptance that is seen. The search now runs to ten times |Y|/w with
 401 points, and the worst section fit is 0.003 dB at tt (atten_4) and
 0.008 dB over the five corners.
+
+16. Section errors that track the process
+=========================================
+
+The split of doc/section_terms.rst (run "terms-aefd2f6", extracted) showed
+that the crossing rows are set by the 16 dB and 8 dB bits, and that in
+atten_8 two terms do not track each other. The step follows the on
+resistance of MS2A and MS2B in the shunt arm against R2, and the phase
+follows the lead through MS1's off capacitance against the lag of R1 times
+CC, a MOS capacitance against a MIM and a poly resistor. The attempts
+below change what each error is made of, on atten_8 alone.
+
+Each attempt was run with `make section-variants` (run "variants-0b1d1e2",
+schematic with the wiring of the drawn cell before the change added as
+lumped parts, 1.9 ohm in series with MS1, 66.7 fF across it and 3.10 ohm
+in the shunt arm) at the five corners and seven crossings. The variants
+keep the sizes they were tried with and are not re-centred, so their
+spreads (largest minus smallest over the 12 cases) compare and their
+centre values do not.
+
+| Variant | Step spread 1/2/3 GHz (dB) | Phase spread 1/2/3 GHz (deg) | Reference loss, worst at 2 GHz (dB) | Match, worst at 3 GHz (dB) |
+|---------|----------------------------|------------------------------|--------------------------------------|----------------------------|
+| Cell before the change | 0.420 / 0.545 / 0.737 | 1.90 / 3.61 / 5.01 | 0.545 | -16.69 |
+| Attempt 4, balanced series switches | 0.394 / 0.417 / 0.511 | 2.67 / 5.12 / 7.18 | 0.599 | -15.17 |
+| Attempt 5, MIM bridge across MS1 | 0.417 / 0.531 / 0.702 | 1.36 / 2.52 / 3.34 | 0.545 | -15.53 |
+| Attempt 6, MOS capacitance across R2 | 0.420 / 0.552 / 0.756 | 2.01 / 3.82 / 5.30 | 0.569 | -16.41 |
+| Attempt 7, switched MOS capacitance at the ports | 0.788 / 0.761 / 0.723 | 0.40 / 0.74 / 0.99 | 0.863 | -14.38 |
+| Attempt 8, attempts 4 and 7 together (the sheet) | 0.197 / 0.226 / 0.267 | 0.18 / 0.41 / 0.69 | 0.931 | -12.54 |
+
+Attempt 4. An always-on nfet_01v8 of 150 um (MS3A, MS3B, gate to vdd
+through 20.56 um of high-po) was placed in each R1 arm, R1 shortened to
+0.80 um. The series arms then carry switch resistance as the shunt arm
+does, and the step spread at 3 GHz fell from 0.74 to 0.51 dB. The phase
+spread grew, because the added resistance raises the lag of R1 times CC,
+which still does not track the lead.
+
+Attempt 5. A MIM bridge of 7 um (about 100 fF) across MS1 cut the phase
+spread to 3.34 degrees at 3 GHz, since part of the lead then comes from a
+capacitance that moves with CC. It costs 1.2 dB of match at 3 GHz, and a
+larger bridge that also brings the spread near the aim breaks the -16 dB
+match of the review. The step spread is unchanged.
+
+Attempt 6. An off nfet of 100 um across R2 (gate to vcn) adds a MOS lag
+beside CC. Its share is small against MS1's lead and moved the phase
+spread by less than 0.3 degrees.
+
+Attempt 7. At each port, an always-off nfet of 525 um (MCA, MCB, gate to
+vss through 20.56 um) is used as a capacitor and switched to ground by
+MPA, MPB (100 um, gate to vc) in the attenuating state. Its lag, about w
+times Z0 times the MOS capacitance, moves with the lead through MS1 over
+the corners, so the phase spread fell to 0.99 degrees at 3 GHz. MS1 was
+narrowed to 160 um and the stack to 240 um so that less lead needs
+cancelling. The narrower shunt stack raises the step spread, and MPA and
+MCA in series add off capacitance at the ports in the reference state.
+
+Attempt 8. Attempts 4 and 7 together pair the step's switch share with
+switch resistance in the series arms and the phase lead with a MOS lag.
+Both spreads fall to about a third of the cell before the change (0.27 dB
+and 0.69 degrees at 3 GHz). The costs are 0.39 dB more reference loss and
+a match near -12.5 dB at 3 GHz (ss_hot, attenuating state), short of the
+-16 dB of the review. Input P1dB of the chain with this sheet was 18.6 dBm
+at tt (p1db bench, schematic), the S21 estimate of the supply sideband
+-62.5 dBc at tt and the settling 15.5 ns at tt (schematic). This structure
+was chosen and drawn.
