@@ -296,7 +296,7 @@ follows the lead through MS1's off capacitance against the lag of R1 times
 CC, a MOS capacitance against a MIM and a poly resistor. The attempts
 below change what each error is made of, on atten_8 alone.
 
-Each attempt was run with `make section-variants` (run "variants-0b1d1e2",
+Each attempt was run with `make section-variants` (run "variants-ca44588",
 schematic with the wiring of the drawn cell before the change added as
 lumped parts, 1.9 ohm in series with MS1, 66.7 fF across it and 3.10 ohm
 in the shunt arm) at the five corners and seven crossings. The variants
