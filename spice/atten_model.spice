@@ -32,7 +32,10 @@ Nind5    n12  n14          atten_ind_0p6n
 * 16 dB bit: two 8 dB sections and their link
 Nbit16a  n14  m1  d5 vss   atten_8_fit
 Nlink    m1   m2           atten_ind_0p5n
-Nbit16b  m2   rfout d5 vss atten_8_fit
+Nbit16b  m2   n15 d5 vss   atten_8_fit
+
+* Output inductor
+Nind6    n15  rfout        atten_ind_0p6n
 
 * Port DC returns
 Rreturn_in   rfin  vss {1/g_return}
