@@ -4,6 +4,13 @@
 
 SHELL   := bash
 CONFIGS := signoff/atten.toml signoff/atten_core.toml signoff/crossings.toml
+
+# Cores of each configuration in make signoff, which runs them together
+# The sideband transient of atten takes one core for most of the run, so
+# the other two configurations run beside it.
+JOBS_atten      := 4
+JOBS_atten_core := 2
+JOBS_crossings  := 2
 TYPICAL_BENCHES := states sparams p1db sideband iq settle
 RECORD_CORNERS := ss_cold_plow,ff_hot_phigh,ff_cold_lowv,ss_hot_highv_plow
 MODEL_CORNER ?= tt
@@ -47,9 +54,17 @@ test:
 
 # Sign-off, every configuration
 signoff: netlist layout model
+	@mkdir -p build/signoff_logs && rm -f build/signoff_logs/*.status
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in atten) jobs=$(JOBS_atten) ;; atten_core) jobs=$(JOBS_atten_core) ;; *) jobs=$(JOBS_crossings) ;; esac; \
+	  ( signoff run $$config -j $$jobs > build/signoff_logs/$$name.log 2>&1; \
+	    echo $$? > build/signoff_logs/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff_logs/$$name.log; \
+	  test "$$(cat build/signoff_logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
