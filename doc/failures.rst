@@ -284,3 +284,56 @@ part of the bridge's susceptance, so the bridge capacitance can exceed
 the susceptance that is seen. The search now runs to ten times |Y|/w with
 401 points, and the worst section fit is 0.003 dB at tt (atten_4) and
 0.008 dB over the five corners.
+
+16. Balance switches in the 4 dB and 2 dB sections
+==================================================
+
+atten_4 and atten_2 were given the structure of atten_8: always-on
+series switches MS3A and MS3B between each R1 arm and m, and an off
+nfet_01v8 at each port (MCA, MCB) grounded by MPA and MPB in the
+attenuating state. Both sections were sized on the schematic with
+`make section-terms` over the 12 cases. The results before and after
+are compared in the following table (spreads are the maximum minus the
+minimum over the cases at 1, 2 and 3 GHz, and the worst match covers both
+states and the three bands).
+
+| Figure | atten_4 before | atten_4 after | atten_2 before | atten_2 after |
+|--------|----------------|---------------|----------------|---------------|
+| Step spread (dB) | 0.247, 0.257, 0.274 | 0.151, 0.146, 0.139 | 0.160, 0.162, 0.167 | 0.135, 0.131, 0.128 |
+| Phase spread (deg) | 0.48, 0.95, 1.40 | 0.42, 0.81, 1.21 | 0.20, 0.40, 0.60 | 0.27, 0.47, 0.69 |
+| Mean phase at 3 GHz (deg) | +0.74 | -0.13 | +0.22 | -0.03 |
+| Step at 2 GHz, tt (dB) | 4.003 | 3.998 | 2.007 | 1.995 |
+| Reference loss at 2 GHz, tt (dB) | 0.307 | 0.427 | 0.280 | 0.384 |
+| Worst S11, S22 (dB) | -18.77 | -13.42 | -19.17 | -13.93 |
+
+Neither section meets -16 dB of match at 3 GHz, and both exceed the
+present reference loss by more than 0.1 dB. The points below give the
+causes.
+
+1. The step balance needs wide switches. With R1 of 11 ohm (4 dB) and
+   6.5 ohm (2 dB), the series arms must carry about 1.8 and 1.5 ohm of
+   switch resistance to cancel the swing of MS1's on resistance and of the
+   stack, which is 500 to 600 um per switch. A narrower MS3 over-corrects
+   (160 um gave a step spread of 0.67 dB in atten_4).
+
+2. At that width the junctions and channel of MS3A and MS3B load na, m
+   and nb through their pocket b3, whose diode to the deep n-well is large.
+   Together with the deep n-well diode DDNW, whose area grows with the
+   devices, this adds about 180 fF at the ports in the reference state and
+   sets the worst match at the reference state, 3 GHz. DDNW alone moved the
+   match of atten_4 by 1.5 dB at ss_hot between its old and its grown
+   area.
+
+3. The gates of MS3A and MS3B follow the signal and dissipate in their
+   20.56 um gate resistors. That costs about 0.04 dB of reference loss at
+   1 GHz for any width above a few tens of microns.
+
+4. The sizes chosen (MS3 380 um in atten_4 and 450 um in atten_2) are a
+   compromise that cuts the step spread of atten_4 by 40 to 50% and holds the
+   reference loss near 0.1 dB over the present sheet. The phase spread
+   of atten_2 grew, because its spread is set by the passive corner (R1,
+   R2 and the MIM), which MOS compensation cannot follow.
+
+5. MPA and MPB sit off in the reference state with most of the port
+   swing across them. Input P1dB of the chain with these devices was not
+   measured by transient. The match and loss above must be resolved first.
