@@ -400,5 +400,7 @@ reference state. The points below give the causes.
    R2 and the MIM), which MOS compensation cannot follow.
 
 5. MPA and MPB sit off in the reference state with most of the port
-   swing across them. Input P1dB of the chain with these devices was not
-   measured by transient. The match and loss above must be resolved first.
+   swing across them. The chain with the three new sheets still gave an
+   input P1dB of 18.6 dBm at tt (p1db bench, schematic), because the
+   gates of MPA and MPB follow part of the swing through their gate
+   resistors.
