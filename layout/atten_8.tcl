@@ -237,6 +237,13 @@ proc path_on {layer args} {
     }
 }
 
+# Rounded to 0.01 um. Every placed cell must sit on Magic's 0.005 um grid,
+# because a cell moved off it is rounded apart from the wiring drawn to it
+# and leaves slivers that the resistance extraction turns into tens of ohms.
+proc on_grid {value} {
+    expr {round($value * 100.0) / 100.0}
+}
+
 # Met3 spine over a box, doubled in met4 with via3 cuts when asked
 proc spine_bar {x1 y1 x2 y2 {doubled 1}} {
     rect metal3 $x1 $y1 $x2 $y2
@@ -432,7 +439,7 @@ foreach side {-1 1} {
 
 # R1 rows under the port row: a and b up to met3, na and nb up to met4
 lassign [pad_span $r1_l] r1_lo r1_hi
-set r1_y [expr {[lindex $sub_u 1] - $tap / 2 - $gap - $r1_hi}]
+set r1_y [on_grid [expr {[lindex $sub_u 1] - $tap / 2 - $gap - $r1_hi}]]
 lassign [unit_row R1A [expr {-$ms1_in}] -1 $r1_y $r1_l $r1_units metal3 metal4] r1a_x r1_hx
 unit_row R1B $ms1_in 1 $r1_y $r1_l $r1_units metal3 metal4
 set row_out [expr {-$r1a_x + $r1_hx - 0.5}]
@@ -454,7 +461,7 @@ switch_fet MS3B 0 0 $ms3_w $ms3_nf gt
 set ms3_in [expr {$ms3_hx + 0.45}]
 set ms3_x [expr {$spine / 2 + $ms3_in}]
 set outer [expr {$well_out + $ring_gap + $tap + $wall}]
-set ms3_y [expr {$r1_y - $r1_hi - $gap - $outer - $pocket - $ms3_hy}]
+set ms3_y [on_grid [expr {$r1_y - $r1_hi - $gap - $outer - $pocket - $ms3_hy}]]
 place MS3A [expr {-$ms3_x}] $ms3_y $ms3_hx $ms3_hy
 place MS3B $ms3_x $ms3_y $ms3_hx $ms3_hy
 set ms3_fw [expr {double($ms3_w) / $ms3_nf}]
@@ -480,7 +487,7 @@ foreach side {-1 1} {
 lassign [pad_span $r2_l] r2_lo r2_hi
 set cc_hx [expr {$cc_side / 2 + $mim_reach_x}]
 set cc_hy [expr {$cc_side / 2 + $mim_reach_y}]
-set r2_y [expr {[lindex $sub_m 1] - $tap / 2 - $gap - max($r2_hi, $cc_hy)}]
+set r2_y [on_grid [expr {[lindex $sub_m 1] - $tap / 2 - $gap - max($r2_hi, $cc_hy)}]]
 set cc_x $mim_offset
 set cc_y $r2_y
 device sky130_fd_pr__cap_mim_m3_1 CC $cc_x $cc_y [list w $cc_side l $cc_side]
@@ -507,7 +514,7 @@ lassign [switch_fet MS2A 0 0 $ms2_w $ms2_nf gb] ms2_hx ms2_hy
 switch_fet MS2B 0 0 $ms2_w $ms2_nf gb
 set ms2_in [expr {$ms2_hx + 0.45}]
 set ms2_x [expr {$spine / 2 + $ms2_in}]
-set ms2_y [expr {$r2_y - max($r2_hi, $cc_hy) - $gap - $outer - $pocket - $ms2_hy}]
+set ms2_y [on_grid [expr {$r2_y - max($r2_hi, $cc_hy) - $gap - $outer - $pocket - $ms2_hy}]]
 place MS2A [expr {-$ms2_x}] $ms2_y $ms2_hx $ms2_hy
 place MS2B $ms2_x $ms2_y $ms2_hx $ms2_hy
 set ms2_fw [expr {double($ms2_w) / $ms2_nf}]
