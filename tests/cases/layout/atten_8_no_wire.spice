@@ -9,7 +9,4 @@ X0 a g1 b b1 sky130_fd_pr__nfet_01v8 ad=6.6 pd=40.33 as=6.6 ps=40.33 w=40 l=0.15
 X1 b g1 a b1 sky130_fd_pr__nfet_01v8 ad=6.6 pd=40.33 as=12.4 ps=80.62 w=40 l=0.15
 X2 a g1 b b1 sky130_fd_pr__nfet_01v8 ad=12.4 pd=80.62 as=6.6 ps=40.33 w=40 l=0.15
 X3 b g1 a b1 sky130_fd_pr__nfet_01v8 ad=6.6 pd=40.33 as=6.6 ps=40.33 w=40 l=0.15
-Cw0 a b 12.8f
-Cw1 a b1 1.21f
-Cw2 b b1 1.24f
 .ends atten_8
