@@ -237,9 +237,8 @@ proc path_on {layer args} {
     }
 }
 
-# Rounded to 0.01 um. Every placed cell must sit on Magic's 0.005 um grid,
-# because a cell moved off it is rounded apart from the wiring drawn to it
-# and leaves slivers that the resistance extraction turns into tens of ohms.
+# Rounded to 0.01 um, so that every placed cell sits on Magic's 0.005 um
+# grid and rounds as the wiring drawn to it does
 proc on_grid {value} {
     expr {round($value * 100.0) / 100.0}
 }
