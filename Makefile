@@ -19,7 +19,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots section-terms section-wiring section-variants chain-bits centre-baseline centre clean
+.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots section-terms section-wiring section-variants section-pair chain-bits centre-baseline centre clean
 
 all: netlist layout model
 
@@ -143,6 +143,19 @@ section-terms: netlist layout
 	  $(if $(filter extracted,$(VIEW)),--wire-ohm $(WIRE_OHM) --wire-ff $(WIRE_FF)) \
 	  --csv $(TERMS_OUT).csv > $(TERMS_OUT).md
 	cat $(TERMS_OUT).md
+
+# Match of the 16 dB pair with its link at the same cases, VIEW as above
+PAIR_VIEW ?= extracted
+section-pair: netlist layout
+	mkdir -p build/records
+	signoff sim signoff/records/section_cases.toml terms_16 --corner $(TERMS_CASES) --samples 0 -j 2 \
+	  $(if $(filter schematic,$(PAIR_VIEW)),--schematic) --out build/records/pair_$(PAIR_VIEW) \
+	  > build/records/pair_$(PAIR_VIEW).log 2>&1 || { cat build/records/pair_$(PAIR_VIEW).log; exit 1; }
+	for case in $(subst $(comma), ,$(TERMS_CASES)); do \
+	  grep -q "^terms_16 $$case: pair_s11_ref_db=" build/records/pair_$(PAIR_VIEW).log \
+	    || { cat build/records/pair_$(PAIR_VIEW).log; echo "no pair figures at $$case"; exit 1; }; \
+	done
+	grep "^terms_16 " build/records/pair_$(PAIR_VIEW).log
 
 # Structure variants of atten_8 on the schematic terms runs, with the drawn
 # wiring of the cell before the change as lumped parts
