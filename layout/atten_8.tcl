@@ -164,11 +164,31 @@ proc device {generator name x y parameters {turn 0}} {
     return [list $half_w $half_h]
 }
 
+# Diffusion contact coverage in percent that leaves an odd number of
+# licon cuts along a finger of width w, so that one cut sits on the
+# finger's centre line. The generator's contact is 0.12 um shorter than
+# the finger, and GDS output fills it with 0.17 um cuts at 0.34 um.
+proc odd_cuts {w} {
+    set length [expr {$w - 0.12}]
+    set cuts [expr {int(floor(($length + 0.17) / 0.34))}]
+    if {$cuts % 2} {
+        return 100
+    }
+    return [expr {100.0 * (0.34 * $cuts - 0.34) / $length}]
+}
+
 # Switch with its body metal on the side body_side (gt top, gb bottom)
 proc switch_fet {name x y width fingers body_side} {
     global fet_l
-    set parameters [list w [expr {double($width) / $fingers}] l $fet_l nf $fingers]
+    set finger_w [expr {double($width) / $fingers}]
+    set parameters [list w $finger_w l $fet_l nf $fingers]
     lappend parameters viagl 0 viagr 0 viagt 0 viagb 0 via$body_side 100
+
+    # Magic's extresist ties an outer strip, which has a gate on one side
+    # only, to its device along the whole gate edge only when a cut lies
+    # on the gate's centre line. With a gap there it feeds the terminal at
+    # that one point through the strip, which adds 60 to 180 ohm.
+    lappend parameters diffcov [odd_cuts $finger_w]
 
     # Body ring contacted on the west side and the body's own side only,
     # which keeps every finger within the tap distance of LU.2.1 and the
