@@ -7,7 +7,7 @@ terms_8: atten_8 alone, terms of its step and added phase at 1, 2 and 3 GHz
 
 * Sizes of xschem/atten_8.sch
 .param ms1_w=160 ms1_nf=4 rg1_l=2.25 rb1_l=20.56 rg2_l=2.25 rb2_l=20.56 ms2_w=240 ms2_nf=4
-.param r2_w=5.73 r2_l=0.602 cc_w=4.35 cc_l=4.35
+.param r2_w=5.73 r2_l=1.4 cc_w=4.35 cc_l=4.35
 
 Xdut a b vc vcn vdd vss_cell b1 b2a b2b b3 bpa bpb dnw atten_8
 Xwells b1 b2a b2b b3 bpa bpb dnw vss_cell atten_8_wells

@@ -14,10 +14,13 @@ set mc_w        525
 set mc_nf       8
 set mp_w        100
 set mp_nf       2
+
+# R1 stays off the 0.5 um minimum length, where the kit's generator leaves
+# a 0.01 um xhrpoly sliver that fails P+ poly.1a.
 set r1_units    5
-set r1_l        0.738
+set r1_l        0.52
 set r2_units    3
-set r2_l        0.602
+set r2_l        1.4
 set cc_side     4.35
 set rg_l        2.25
 set rg3_l       20.56

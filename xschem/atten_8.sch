@@ -15,14 +15,14 @@ L 4 -260 -440 1240 -440 {}
 L 4 1740 -680 2360 -680 {}
 T {Ports} -1120 -980 0 0 0.5 0.5 {layer=4}
 T {Series arm} -260 -1160 0 0 0.5 0.5 {layer=4}
-T {R1A and R1B are pad values centred over the whole chain, with the} 460 -740 0 0 0.25 0.25 {}
-T {switch resistance absorbed. Their units are in parallel because the} 460 -715 0 0 0.25 0.25 {}
-T {head resistance dominates short wide units.} 460 -690 0 0 0.25 0.25 {}
+T {R1A and R1B are set with R2 for a step of 8.0 dB at 2 GHz and tt in the} 460 -740 0 0 0.25 0.25 {}
+T {extracted cell, with the switch resistance absorbed. Their units are} 460 -715 0 0 0.25 0.25 {}
+T {in parallel because the head resistance dominates short wide units.} 460 -690 0 0 0.25 0.25 {}
 T {MS1 is about 5.6 ohm when on. Its reference loss follows the MOS corner, as MS3A and MS3B do.} 460 -1060 0 0 0.25 0.25 {}
 T {It is driven from vcn and conducts in the reference state.} 460 -1030 0 0 0.25 0.25 {}
 T {Its 4 fingers of 40 um are drawn long, because every extracted finger is a device.} 460 -1000 0 0 0.25 0.25 {}
 T {Shunt arm} -260 -480 0 0 0.5 0.5 {layer=4}
-T {R2 is a pad value centred over the whole chain,} 460 -350 0 0 0.25 0.25 {}
+T {R2 is set with R1A and R1B for the 8.0 dB step,} 460 -350 0 0 0.25 0.25 {}
 T {with the switch resistance absorbed.} 460 -325 0 0 0.25 0.25 {}
 T {Its units are in parallel for the same reason as R1A and R1B.} 460 -300 0 0 0.25 0.25 {}
 T {CC trims the phase compensation that MCA and MCB carry.} 460 -275 0 0 0.25 0.25 {}
@@ -163,13 +163,13 @@ C {devices/iopin.sym} -1100 -660 0 0 {name=p9 lab=b2b}
 C {devices/iopin.sym} -1100 -630 0 0 {name=p10 lab=dnw}
 C {sky130_fd_pr/res_high_po.sym} -320 -700 1 0 {name=R1A[4:0]
 W=5.73
-L=0.738
+L=0.52
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 320 -700 1 0 {name=R1B[4:0]
 W=5.73
-L=0.738
+L=0.52
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -211,7 +211,7 @@ C {devices/lab_wire.sym} 200 -1000 0 0 {name=l17 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 140 -880 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -140 -290 0 0 {name=R2[2:0]
 W=5.73
-L=0.602
+L=1.4
 model=res_high_po
 spiceprefix=X
 mult=1}
