@@ -404,3 +404,31 @@ reference state. The points below give the causes.
    input P1dB of 18.6 dBm at tt (p1db bench, schematic), because the
    gates of MPA and MPB follow part of the swing through their gate
    resistors.
+
+18. Outer switch strips fed at one point in the extraction
+==========================================================
+
+The extracted atten_8 gave a step of 13.5 to 14.6 dB, because the outer
+source and drain strips of MS3A, MS3B, MS2A and MS2B reached their nets
+through 66 to 180 ohm. The top row, drawn with the same procedures, stayed
+under 5 ohm. The cause lies in how Magic's resistance extraction treats a
+strip with a gate on one side only. The strip is read back from GDS with
+a separate contact per licon cut, and the device terminal is placed on
+the gate edge at the finger's centre. When the nearest cut lies farther
+from that point along the finger (0.085 um, the middle of a gap) than
+across it (0.08 um to the gate), the strip is taken to carry the current
+lengthwise, and the whole finger's current enters at that point. Inner
+strips, with a gate on both sides, are always taken across. A finger has
+a cut on its centre line when its cut count is odd, which held for MS1,
+MCA, MCB, MPA and MPB (117, 193 and 147 cuts) and not for MS3 (220) or
+MS2 (176).
+
+The layout script now sets the diffusion contact coverage of every switch
+so that each finger has an odd number of cuts, which drops one cut from
+each strip of MS3 and MS2. Every switch terminal on na, nb, m, x and y is
+then within 5 ohm of the other switch terminals on its net. The extracted
+step was 9.37 dB at tt,
+so R1 was shortened to 0.52 um and R2 lengthened to 1.4 um, which gives
+8.00 dB at tt and 7.95 to 8.10 dB over the five corners. R1 stays off the
+0.5 um minimum, where the kit's generator leaves a 0.01 um sliver of
+xhrpoly that fails P+ poly.1a.
