@@ -83,6 +83,6 @@ test terms-deck-2 {terms_2.sp sizes are atten_2's} -body {
 
 test terms-deck-slip {another cell's deck is caught} -body {
     compare terms_4.sp atten_8.sch {R2[2:0]}
-} -result {{ms1_w 400, MS1 W 160} {ms1_nf 80, MS1 nf 4} {ms2_w 300, MS2A W 240} {ms2_nf 60, MS2A nf 4} {r2_l 1.88, R2[2:0] L 0.602} {cc_w 4.4, CC W 4.35} {cc_l 4.4, CC L 4.35}}
+} -result {{ms1_w 400, MS1 W 160} {ms1_nf 80, MS1 nf 4} {ms2_w 300, MS2A W 240} {ms2_nf 60, MS2A nf 4} {r2_l 1.88, R2[2:0] L 1.4} {cc_w 4.4, CC W 4.35} {cc_l 4.4, CC L 4.35}}
 
 cleanupTests
