@@ -432,3 +432,18 @@ so R1 was shortened to 0.52 um and R2 lengthened to 1.4 um, which gives
 8.00 dB at tt and 7.95 to 8.10 dB over the five corners. R1 stays off the
 0.5 um minimum, where the kit's generator leaves a 0.01 um sliver of
 xhrpoly that fails P+ poly.1a.
+
+19. KLU on the redrawn atten_8
+==============================
+
+With the redrawn atten_8 one sparams run of the chain took 360 to 800 s
+against 42 s before. Every operating point needed about 1900 Newton
+iterations and dynamic gmin stepping, and the terms_wiring deck failed its
+operating point outright. The extracted cell's wire resistors span 1e-3 to
+1e8 ohm, and KLU's pivot threshold lets that matrix lose enough accuracy
+to stall Newton. Raising the threshold was no cure (pivrel 1e-2 converged
+the chain but not terms_wiring, 0.1 failed terms_wiring, 0.5 and 1.0 took
+3300 and 27000 iterations). The sparse solver converges the same chain in
+about 36 iterations, with S-parameters within 1e-10 of KLU's at pivrel
+1e-2, so every configuration now runs on it (signoff/chain.toml and
+signoff/atten_core.toml).
