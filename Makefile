@@ -130,8 +130,8 @@ TERMS_OUT = build/records/terms_$(CELL)_$(VIEW)
 
 # Fixed wiring of the extracted atten_8 from make section-wiring: shunt arm
 # resistance (ohm) and capacitance across MS1 (fF)
-WIRE_OHM := 4.33
-WIRE_FF  := 30.7
+WIRE_OHM := 3.10
+WIRE_FF  := 66.7
 
 section-terms: netlist layout
 	@case "$(CELL)-$(VIEW)" in 8-extracted|[248]-schematic) ;; \

@@ -47,8 +47,8 @@ Vport6  b4 0 dc 0 ac 1 portnum 6 z0 50
 Xdrive4 d vc4 vcn4 vdd 0 atten_drv
 Cvc4    vc4 0 20f
 Cvcn4   vcn4 0 20f
-Xbit8   a8 b8 vc4 vcn4 vdd 0 w1 w2a w2b w3 wpa wpb wdnw atten_8
-Xwells8 w1 w2a w2b w3 wpa wpb wdnw 0 atten_8_wells
+Xbit8   a8 b8 vc4 vcn4 vdd 0 w1 w2a w2b wdnw atten_8
+Xwells8 w1 w2a w2b wdnw 0 atten_8_wells
 Vport7  a8 0 dc 0 ac 1 portnum 7 z0 50
 Vport8  b8 0 dc 0 ac 1 portnum 8 z0 50
 

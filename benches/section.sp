@@ -14,8 +14,8 @@ Vbit p 0 {vdd*state}
 Rbit p d 1k
 Xdriver d vc vcn vdd 0 atten_drv
 
-Xdut a b vc vcn vdd 0 b1 b2a b2b b3 bpa bpb dnw atten_8
-Xwells b1 b2a b2b b3 bpa bpb dnw 0 atten_8_wells
+Xdut a b vc vcn vdd 0 b1 b2a b2b dnw atten_8
+Xwells b1 b2a b2b dnw 0 atten_8_wells
 
 * 50 ohm ports
 Vport1 a 0 dc 0 ac 1 portnum 1 z0 50

@@ -6,11 +6,11 @@ terms_8: atten_8 alone, terms of its step and added phase at 1, 2 and 3 GHz
 .include ../spice/atten_8_wells.spice
 
 * Sizes of xschem/atten_8.sch
-.param ms1_w=160 ms1_nf=4 rg1_l=2.25 rb1_l=20.56 rg2_l=2.25 rb2_l=20.56 ms2_w=240 ms2_nf=4
-.param r2_w=5.73 r2_l=1.4 cc_w=4.35 cc_l=4.35
+.param ms1_w=400 ms1_nf=8 rg1_l=2.25 rb1_l=20.56 rg2_l=2.25 rb2_l=20.56 ms2_w=640 ms2_nf=8
+.param r2_w=5.73 r2_l=1.500 cc_w=18.26 cc_l=18.26
 
-Xdut a b vc vcn vdd vss_cell b1 b2a b2b b3 bpa bpb dnw atten_8
-Xwells b1 b2a b2b b3 bpa bpb dnw vss_cell atten_8_wells
+Xdut a b vc vcn vdd vss_cell b1 b2a b2b dnw atten_8
+Xwells b1 b2a b2b dnw vss_cell atten_8_wells
 
 .include terms.spice
 

@@ -4,40 +4,28 @@
 
 # Device sizes in um (total widths, finger counts, resistor lengths)
 set fet_l       0.15
-set ms1_w       160
-set ms1_nf      4
-set ms2_w       240
-set ms2_nf      4
-set ms3_w       150
-set ms3_nf      2
-set mc_w        525
-set mc_nf       8
-set mp_w        100
-set mp_nf       2
-
-# R1 stays off the 0.5 um minimum length, where the kit's generator leaves
-# a 0.01 um xhrpoly sliver that fails P+ poly.1a.
-set r1_units    5
-set r1_l        0.52
-set r2_units    3
-set r2_l        1.4
-set cc_side     4.35
+set ms1_w       400
+set ms1_nf      8
+set ms2_w       640
+set ms2_nf      8
+set r1_units    6
+set r1_l        0.940
+set r2_units    4
+set r2_l        1.500
+set cc_side     18.26
 set rg_l        2.25
-set rg3_l       20.56
-set rgm_l       20.56
 set rb_l        20.56
 set rm_l        20.56
 set rdnw_l      26.8
 set rdnw_units  2
 
 # Wiring in um
+set rf_width    6.4
 set spine       6.0
+set y_spine     11.0
 set comb        3.0
 set ms1_combs   2
 set ms2_combs   3
-set ms3_combs   4
-set mc_combs    3
-set mp_combs    2
 set pocket      0.6
 set wall        2.6
 set well_out    0.5
@@ -45,10 +33,6 @@ set ring_gap    1.5
 set tap         0.6
 set gap         2.0
 set route       0.4
-set route_pitch 0.8
-set col_pitch   2.6
-set bus         0.8
-set bus_pitch   2.0
 
 # The kit's generator puts contact strips one gate plus 0.295 um apart (the
 # gate counts as 0.185 um when shorter), and the terminal pads of a
@@ -167,37 +151,14 @@ proc device {generator name x y parameters {turn 0}} {
     return [list $half_w $half_h]
 }
 
-# Diffusion contact coverage in percent that leaves an odd number of
-# licon cuts along a finger of width w, so that one cut sits on the
-# finger's centre line. The generator's contact is 0.12 um shorter than
-# the finger, and GDS output fills it with 0.17 um cuts at 0.34 um.
-proc odd_cuts {w} {
-    set length [expr {$w - 0.12}]
-    set cuts [expr {int(floor(($length + 0.17) / 0.34))}]
-    if {$cuts % 2} {
-        return 100
-    }
-    return [expr {100.0 * (0.34 * $cuts - 0.34) / $length}]
-}
-
-# Switch with its body metal on the side body_side (gt top, gb bottom)
 proc switch_fet {name x y width fingers body_side} {
     global fet_l
-    set finger_w [expr {double($width) / $fingers}]
-    set parameters [list w $finger_w l $fet_l nf $fingers]
+    set parameters [list w [expr {double($width) / $fingers}] l $fet_l nf $fingers]
     lappend parameters viagl 0 viagr 0 viagt 0 viagb 0 via$body_side 100
 
-    # Magic's extresist ties an outer strip, which has a gate on one side
-    # only, to its device along the whole gate edge only when a cut lies
-    # on the gate's centre line. With a gap there it feeds the terminal at
-    # that one point through the strip, which adds 60 to 180 ohm.
-    lappend parameters diffcov [odd_cuts $finger_w]
-
-    # Body ring contacted on the west side and the body's own side only,
-    # which keeps every finger within the tap distance of LU.2.1 and the
-    # body mesh small
-    set far [dict get {gt gbc gb gtc} $body_side]
-    lappend parameters grc 0 $far 0 full_metal 0
+    # Body ring contacted on the top and west sides only, which keeps every
+    # finger within the tap distance of LU.2.1 and the body mesh small
+    lappend parameters grc 0 gbc 0 full_metal 0
     device sky130_fd_pr__nfet_01v8 $name $x $y $parameters
 }
 
@@ -243,108 +204,13 @@ proc via_at {top x y} {
 
 # met2 path through the given points, one segment at a time
 proc path2 {args} {
-    path_on metal2 {*}$args
-}
-
-proc path3 {args} {
-    path_on metal3 {*}$args
-}
-
-proc path_on {layer args} {
     global route
     set h [expr {$route / 2}]
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
         if {$x2 eq ""} break
-        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        rect metal2 [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
             [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
     }
-}
-
-# Rounded to 0.01 um, so that every placed cell sits on Magic's 0.005 um
-# grid and rounds as the wiring drawn to it does
-proc on_grid {value} {
-    expr {round($value * 100.0) / 100.0}
-}
-
-# Met3 spine over a box, doubled in met4 with via3 cuts when asked
-proc spine_bar {x1 y1 x2 y2 {doubled 1}} {
-    rect metal3 $x1 $y1 $x2 $y2
-    if {!$doubled} {
-        return
-    }
-    rect metal4 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
-    for {set yv [expr {$y1 + 0.6}]} {$yv < $y2 - 1.2} {set yv [expr {$yv + 4.0}]} {
-        rect via3 [expr {$x1 + 0.6}] $yv [expr {$x2 - 0.6}] [expr {min($yv + 2.0, $y2 - 0.6)}]
-    }
-}
-
-# 0.35 um res_high_po standing at x with its upper terminal at y. Returns
-# the lower terminal's y.
-proc hang {name x y length} {
-    global pad_reach
-    set reach [expr {$length / 2 + $pad_reach}]
-    resistor $name $x [expr {$y - $reach}] 0.35 $length
-    return [expr {$y - 2 * $reach}]
-}
-
-# Deep n-well around pockets given as boxes {x1 y1 x2 y2}, with its n-well
-# ring, the walls between pockets side by side, n-taps in li on the ring
-# and walls, and the substrate ring to vss. Returns the deep n-well's box,
-# the n-tap ring's centre line and the substrate ring's.
-proc well_block {pockets} {
-    global wall well_out ring_gap tap
-    lassign [lindex $pockets 0] x1 y1 x2 y2
-    foreach box $pockets {
-        lassign $box a b c d
-        set x1 [expr {min($x1, $a)}]
-        set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]
-        set y2 [expr {max($y2, $d)}]
-    }
-    set dnw [list [expr {$x1 - $wall}] [expr {$y1 - $wall}] [expr {$x2 + $wall}] [expr {$y2 + $wall}]]
-    lassign $dnw d1 d2 d3 d4
-    rect dnwell $d1 $d2 $d3 $d4
-    rect nwell [expr {$d1 - $well_out}] [expr {$d2 - $well_out}] [expr {$d3 + $well_out}] [expr {$d4 + $well_out}]
-    foreach box $pockets {
-        lassign $box a b c d
-        box [format %.3f $a]um [format %.3f $b]um [format %.3f $c]um [format %.3f $d]um
-        erase nwell
-    }
-
-    set inset [expr {($wall - $well_out) / 2}]
-    set ring [list [expr {$d1 + $inset}] [expr {$d2 + $inset}] [expr {$d3 - $inset}] [expr {$d4 - $inset}]]
-    tap_ring nsd nsc {*}$ring 0
-    set h [expr {$tap / 2}]
-    set sorted [lsort -real -index 0 $pockets]
-    foreach left [lrange $sorted 0 end-1] right [lrange $sorted 1 end] {
-        set xc [expr {([lindex $left 2] + [lindex $right 0]) / 2}]
-        tap_strip nsd nsc [expr {$xc - $h}] [expr {[lindex $ring 1] + $h}] \
-            [expr {$xc + $h}] [expr {[lindex $ring 3] - $h}] 0
-    }
-
-    set out [expr {$well_out + $ring_gap + $h}]
-    set sub [list [expr {$d1 - $out}] [expr {$d2 - $out}] [expr {$d3 + $out}] [expr {$d4 + $out}]]
-    tap_ring psd psc {*}$sub 1
-    return [list $dnw $ring $sub]
-}
-
-# n-tap ring to met2 at (x, y)
-proc ring_via {x y} {
-    rect viali [expr {$x - 0.085}] [expr {$y - 0.3}] [expr {$x + 0.085}] [expr {$y + 0.3}]
-    rect metal1 [expr {$x - 0.185}] [expr {$y - 0.4}] [expr {$x + 0.185}] [expr {$y + 0.4}]
-    via_at metal2 $x $y
-}
-
-# Vertical met3 bus with its met2 feeders joined by via2
-proc bus_line {x y1 y2} {
-    global bus
-    set h [expr {$bus / 2}]
-    rect metal3 [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc feed {bus_x x y} {
-    path2 $x $y $bus_x $y
-    via_at metal3 $bus_x $y
 }
 
 # ==============================================================================
@@ -402,266 +268,207 @@ proc strap_switch {x y fingers finger_w half_w combs} {
 }
 
 # ==============================================================================
-#  Port row: MS1 between the port capacitors
+#  Switches in the deep n-well
 # ==============================================================================
 
-# Spines from west to east: vss | MPA | pa | MCA | a | MS1 | b | MCB | pb | MPB | vss
 lassign [switch_fet MS1 0 0 $ms1_w $ms1_nf gt] ms1_hx ms1_hy
-lassign [switch_fet MCA 0 0 $mc_w $mc_nf gt] mc_hx mc_hy
-lassign [switch_fet MPA 0 0 $mp_w $mp_nf gt] mp_hx mp_hy
-switch_fet MCB 0 0 $mc_w $mc_nf gt
-switch_fet MPB 0 0 $mp_w $mp_nf gt
-set ms1_in [expr {$ms1_hx + 0.45}]
-set mc_in [expr {$mc_hx + 0.45}]
-set mp_in [expr {$mp_hx + 0.45}]
-set mca_x [expr {-$ms1_in - $spine - $mc_in}]
-set mpa_x [expr {$mca_x - $mc_in - $spine - $mp_in}]
-place MCA $mca_x 0 $mc_hx $mc_hy
-place MPA $mpa_x 0 $mp_hx $mp_hy
-place MCB [expr {-$mca_x}] 0 $mc_hx $mc_hy
-place MPB [expr {-$mpa_x}] 0 $mp_hx $mp_hy
+lassign [switch_fet MS2A 0 0 $ms2_w $ms2_nf gt] ms2_hx ms2_hy
+set column_hx [expr {max($ms1_hx, $ms2_hx) + $pocket}]
+set ms2a_y [expr {-$ms1_hy - 2 * $pocket - $wall - $ms2_hy}]
+set ms2b_y [expr {$ms2a_y - 2 * ($ms2_hy + $pocket) - $wall}]
+place MS2A 0 $ms2a_y $ms2_hx $ms2_hy
+switch_fet MS2B 0 $ms2b_y $ms2_w $ms2_nf gt
 
+# Deep n-well, n-well ring and walls, pockets
+set dnw_x [expr {$column_hx + $wall}]
+set dnw_top [expr {$ms1_hy + $pocket + $wall}]
+set dnw_bottom [expr {$ms2b_y - $ms2_hy - $pocket - $wall}]
+rect dnwell [expr {-$dnw_x}] $dnw_bottom $dnw_x $dnw_top
+rect nwell [expr {-$dnw_x - $well_out}] [expr {$dnw_bottom - $well_out}] \
+    [expr {$dnw_x + $well_out}] [expr {$dnw_top + $well_out}]
+foreach {yc hy} [list 0 $ms1_hy $ms2a_y $ms2_hy $ms2b_y $ms2_hy] {
+    box [format %.3f [expr {-$column_hx}]]um [format %.3f [expr {$yc - $hy - $pocket}]]um \
+        [format %.3f $column_hx]um [format %.3f [expr {$yc + $hy + $pocket}]]um
+    erase nwell
+}
+
+# n-taps along the ring and walls, tied in li
+set ring_x [expr {$dnw_x - ($wall - $well_out) / 2}]
+set ring_top [expr {$dnw_top - ($wall - $well_out) / 2}]
+set ring_bottom [expr {$dnw_bottom + ($wall - $well_out) / 2}]
+tap_ring nsd nsc [expr {-$ring_x}] $ring_bottom $ring_x $ring_top 0
+set wall1_y [expr {-$ms1_hy - $pocket - $wall / 2}]
+set wall2_y [expr {$ms2a_y - $ms2_hy - $pocket - $wall / 2}]
+foreach yc [list $wall1_y $wall2_y] {
+    tap_strip nsd nsc [expr {-$ring_x + $tap / 2}] [expr {$yc - $tap / 2}] [expr {$ring_x - $tap / 2}] [expr {$yc + $tap / 2}] 0
+}
+
+# Substrate ring to vss
+set sub_x [expr {$dnw_x + $well_out + $ring_gap + $tap / 2}]
+set sub_top [expr {$dnw_top + $well_out + $ring_gap + $tap / 2}]
+set sub_bottom [expr {$dnw_bottom - $well_out - $ring_gap - $tap / 2}]
+tap_ring psd psc [expr {-$sub_x}] $sub_bottom $sub_x $sub_top 1
+
+# Fingers, combs and gate straps
 set ms1_fw [expr {double($ms1_w) / $ms1_nf}]
-set mc_fw [expr {double($mc_w) / $mc_nf}]
-set mp_fw [expr {double($mp_w) / $mp_nf}]
-lassign [strap_switch 0 0 $ms1_nf $ms1_fw $ms1_hx $ms1_combs] ms1_lo ms1_hi ms1_strap
-foreach side {1 -1} name {A B} {
-    lassign [strap_switch [expr {$side * $mca_x}] 0 $mc_nf $mc_fw $mc_hx $mc_combs] mc_lo mc_hi strap(MC$name)
-    lassign [strap_switch [expr {$side * $mpa_x}] 0 $mp_nf $mp_fw $mp_hx $mp_combs] mp_lo mp_hi strap(MP$name)
+set ms2_fw [expr {double($ms2_w) / $ms2_nf}]
+lassign [strap_switch 0 0 $ms1_nf $ms1_fw $ms1_hx $ms1_combs] ms1_lo ms1_hi ms1_strap spine_in
+lassign [strap_switch 0 $ms2a_y $ms2_nf $ms2_fw $ms2_hx $ms2_combs] ms2a_lo ms2a_hi ms2a_strap spine_in2
+lassign [strap_switch 0 $ms2b_y $ms2_nf $ms2_fw $ms2_hx $ms2_combs] ms2b_lo ms2b_hi ms2b_strap spine_in2
+
+# Spines: a and b across MS1, x and vss west of the stack, y along its east
+set spine_out [expr {$spine_in + $spine}]
+rect metal3 [expr {-$spine_out}] $ms1_lo [expr {-$spine_in}] $ms1_hi
+rect metal3 $spine_in $ms1_lo $spine_out $ms1_hi
+rect metal3 [expr {-$spine_out}] $ms2a_lo [expr {-$spine_in2}] $ms2a_hi
+rect metal3 [expr {-$spine_out}] $ms2b_lo [expr {-$spine_in2}] $ms2b_hi
+set y_out [expr {$spine_in2 + $y_spine}]
+
+# The y spine's met3 stops short of the substrate ring and only its met4
+# crosses it, which keeps the ring's met1 away from y.
+set y_m3_out [expr {$sub_x - 0.8}]
+rect metal3 $spine_in2 $ms2b_lo $y_m3_out $ms2a_hi
+rect metal4 [expr {$spine_in2 + 0.3}] [expr {$ms2b_lo + 0.3}] [expr {$y_out - 0.3}] [expr {$ms2a_hi - 0.3}]
+for {set yv [expr {$ms2b_lo + 0.6}]} {$yv < $ms2a_hi - 1.2} {set yv [expr {$yv + 4.0}]} {
+    rect via3 [expr {$spine_in2 + 0.6}] $yv [expr {$y_m3_out - 0.6}] [expr {$yv + 2.0}]
 }
 
-# Pockets bpa, b1 and bpb in one deep n-well
-set port_hy [expr {max($mc_hy, $mp_hy) + $pocket}]
-set bpa_box [list [expr {$mpa_x - $mp_hx - $pocket}] [expr {-$port_hy}] \
-    [expr {$mca_x + $mc_hx + $pocket}] $port_hy]
-set b1_box [list [expr {-$ms1_hx - $pocket}] [expr {-$ms1_hy - $pocket}] \
-    [expr {$ms1_hx + $pocket}] [expr {$ms1_hy + $pocket}]]
-set bpb_box [list [expr {-[lindex $bpa_box 2]}] [expr {-$port_hy}] [expr {-[lindex $bpa_box 0]}] $port_hy]
-lassign [well_block [list $bpa_box $b1_box $bpb_box]] dnw_u ring_u sub_u
-
-# Spines of the port row; the outer vss spines reach the substrate ring
-set a_x1 [expr {$mca_x + $mc_in}]
-set a_x2 [expr {-$ms1_in}]
-set pa_x1 [expr {$mpa_x + $mp_in}]
-set pa_x2 [expr {$mca_x - $mc_in}]
-set vss_x2 [expr {$mpa_x - $mp_in}]
-set vss_x1 [expr {$vss_x2 - $spine}]
-set port_lo [expr {min($mc_lo, $ms1_lo)}]
-set port_hi [expr {max($mc_hi, $ms1_hi)}]
-foreach side {-1 1} {
-    spine_bar [expr {min($side * $pa_x1, $side * $pa_x2)}] $mc_lo [expr {max($side * $pa_x1, $side * $pa_x2)}] $mc_hi 0
-    spine_bar [expr {min($side * $vss_x1, $side * $vss_x2)}] $mp_lo [expr {max($side * $vss_x1, $side * $vss_x2)}] $mp_hi 0
-    set sub_x [expr {$side * [lindex $sub_u 2]}]
-    stack metal3 [expr {$sub_x - 0.15}] [expr {$mp_lo + 0.2}] [expr {$sub_x + 0.15}] [expr {$mp_hi - 0.2}]
-}
+# vss spine down to the substrate ring
+stack metal3 [expr {-$sub_x - 0.15}] [expr {$ms2b_lo + 0.2}] [expr {-$sub_x + 0.15}] [expr {$ms2b_hi - 0.2}]
 
 # ==============================================================================
 #  Series arm
 # ==============================================================================
 
-# R1 rows under the port row: a and b up to met3, na and nb up to met4
-lassign [pad_span $r1_l] r1_lo r1_hi
-set r1_y [on_grid [expr {[lindex $sub_u 1] - $tap / 2 - $gap - $r1_hi}]]
-lassign [unit_row R1A [expr {-$ms1_in}] -1 $r1_y $r1_l $r1_units metal3 metal4] r1a_x r1_hx
-unit_row R1B $ms1_in 1 $r1_y $r1_l $r1_units metal3 metal4
-set row_out [expr {-$r1a_x + $r1_hx - 0.5}]
+# R1 rows with their pads: a and b up to met3, m down the other end up to met4
+set rf_half [expr {$rf_width / 2}]
+set r1_y [expr {-$rf_half + $r1_l / 2 - 0.45}]
+unit_row R1A [expr {-$spine_out - $gap}] -1 $r1_y $r1_l $r1_units metal3 metal4
+lassign [unit_row R1B [expr {$spine_out + $gap}] 1 $r1_y $r1_l $r1_units metal3 metal4] r1_x r1_hx r1_hy
 
-# a and b: spines from the port row down to bands over the rows' outer pads
-set band_lo [expr {$r1_y + $r1_lo + 0.05}]
-set band_hi [expr {$r1_y + $r1_hi + $gap / 2}]
-foreach side {-1 1} {
-    spine_bar [expr {min($side * $a_x1, $side * $a_x2)}] $band_lo [expr {max($side * $a_x1, $side * $a_x2)}] $port_hi
-    rect metal3 [expr {min($side * $row_out, $side * $ms1_in)}] $band_lo \
-        [expr {max($side * $row_out, $side * $ms1_in)}] $band_hi
-    rect metal4 [expr {min($side * $row_out, $side * $ms1_in)}] [expr {$r1_y - $r1_hi + 0.05}] \
-        [expr {max($side * $row_out, $side * $ms1_in)}] [expr {$r1_y - $r1_lo - 0.05}]
-}
+# RF path on met3 from each row's outer pads to its spine
+rect metal3 [expr {-$r1_x - $r1_hx}] [expr {-$rf_half}] [expr {-$spine_in}] $rf_half
+rect metal3 $spine_in [expr {-$rf_half}] [expr {$r1_x + $r1_hx}] $rf_half
 
-# MS3A and MS3B in pocket b3 under the rows: na | MS3A | m | MS3B | nb
-lassign [switch_fet MS3A 0 0 $ms3_w $ms3_nf gt] ms3_hx ms3_hy
-switch_fet MS3B 0 0 $ms3_w $ms3_nf gt
-set ms3_in [expr {$ms3_hx + 0.45}]
-set ms3_x [expr {$spine / 2 + $ms3_in}]
-set outer [expr {$well_out + $ring_gap + $tap + $wall}]
-set ms3_y [on_grid [expr {$r1_y - $r1_hi - $gap - $outer - $pocket - $ms3_hy}]]
-place MS3A [expr {-$ms3_x}] $ms3_y $ms3_hx $ms3_hy
-place MS3B $ms3_x $ms3_y $ms3_hx $ms3_hy
-set ms3_fw [expr {double($ms3_w) / $ms3_nf}]
-lassign [strap_switch [expr {-$ms3_x}] $ms3_y $ms3_nf $ms3_fw $ms3_hx $ms3_combs] ms3_lo ms3_hi strap(MS3A)
-lassign [strap_switch $ms3_x $ms3_y $ms3_nf $ms3_fw $ms3_hx $ms3_combs] ms3_lo ms3_hi strap(MS3B)
-set b3_box [list [expr {-$ms3_x - $ms3_hx - $pocket}] [expr {$ms3_y - $ms3_hy - $pocket}] \
-    [expr {$ms3_x + $ms3_hx + $pocket}] [expr {$ms3_y + $ms3_hy + $pocket}]]
-lassign [well_block [list $b3_box]] dnw_m ring_m sub_m
-
-# na and nb up to the rows' inner pads
-set n_x1 [expr {$ms3_x + $ms3_in}]
-set n_x2 [expr {$n_x1 + $spine}]
-foreach side {-1 1} {
-    spine_bar [expr {min($side * $n_x1, $side * $n_x2)}] $ms3_lo \
-        [expr {max($side * $n_x1, $side * $n_x2)}] [expr {$r1_y - $r1_lo - 0.05}]
-}
+# Node m on met4 under both rows
+lassign [pad_span $r1_l] pad_lo
+set m_top [expr {$r1_y - $pad_lo}]
+set m_bottom [expr {$m_top - 6.0}]
+rect metal4 [expr {-$r1_x - $r1_hx}] $m_bottom [expr {$r1_x + $r1_hx}] $m_top
 
 # ==============================================================================
 #  Shunt arm
 # ==============================================================================
 
-# Cc under the m spine, with its plate centred on it, and R2 west of it
-lassign [pad_span $r2_l] r2_lo r2_hi
+# Cc against the x spine, R2 beside it
 set cc_hx [expr {$cc_side / 2 + $mim_reach_x}]
 set cc_hy [expr {$cc_side / 2 + $mim_reach_y}]
-set r2_y [on_grid [expr {[lindex $sub_m 1] - $tap / 2 - $gap - max($r2_hi, $cc_hy)}]]
-set cc_x $mim_offset
-set cc_y $r2_y
+set cc_x [expr {-$spine_out - $cc_hx}]
+set cc_y [expr {$ms2a_hi - $cc_hy}]
 device sky130_fd_pr__cap_mim_m3_1 CC $cc_x $cc_y [list w $cc_side l $cc_side]
-lassign [unit_row R2 [expr {$cc_x - $cc_hx - $gap}] -1 $r2_y $r2_l $r2_units metal4 metal3] r2_x r2_hx
-set r2_west [expr {$r2_x - $r2_hx + 0.5}]
-set plate_half [expr {$cc_side / 2 - $mim_inset}]
-set plate_south [expr {$cc_y - $plate_half}]
 
-# m: spine from the stack down to the top plate, and a met4 band over
-# R2's upper pads into the plate. The spine's met3 stops clear of the
-# bottom plate, and its met4 narrows to the plate before it reaches the
-# bottom plate contact.
-set m_bottom [expr {$cc_y + $cc_hy + 1.6}]
-spine_bar [expr {-$spine / 2}] $m_bottom [expr {$spine / 2}] $ms3_hi
-rect metal4 [expr {-$plate_half}] $plate_south $plate_half [expr {$m_bottom + 0.6}]
-rect metal4 $r2_west [expr {$r2_y + $r2_lo + 0.05}] $plate_half [expr {$m_bottom + 0.6}]
+# R2 row with its pads: m up to met4, x down the other end up to met3
+set r2_y $cc_y
+lassign [unit_row R2 [expr {$cc_x - $cc_hx - $gap}] -1 $r2_y $r2_l $r2_units metal4 metal3] r2_x r2_hx r2_hy
+lassign [pad_span $r2_l] pad2_lo pad2_hi
 
-# x: met3 band over R2's lower pads into the bottom plate
-set x_top [expr {$r2_y - $r2_lo - 0.05}]
-rect metal3 $r2_west [expr {$r2_y - $r2_hi - $gap + 0.3}] [expr {$cc_x - $cc_hx + 0.2}] $x_top
+# x: R2's lower pads to the Cc bottom plate, which meets the x spine
+rect metal3 [expr {$r2_x - $r2_hx + 0.5}] [expr {$r2_y - $pad2_hi + 0.05}] \
+    [expr {$cc_x - $cc_hx + 0.2}] [expr {$r2_y - $pad2_lo - 0.05}]
 
-# MS2A and MS2B side by side under R2: x | MS2A | y | MS2B | vss
-lassign [switch_fet MS2A 0 0 $ms2_w $ms2_nf gb] ms2_hx ms2_hy
-switch_fet MS2B 0 0 $ms2_w $ms2_nf gb
-set ms2_in [expr {$ms2_hx + 0.45}]
-set ms2_x [expr {$spine / 2 + $ms2_in}]
-set ms2_y [on_grid [expr {$r2_y - max($r2_hi, $cc_hy) - $gap - $outer - $pocket - $ms2_hy}]]
-place MS2A [expr {-$ms2_x}] $ms2_y $ms2_hx $ms2_hy
-place MS2B $ms2_x $ms2_y $ms2_hx $ms2_hy
-set ms2_fw [expr {double($ms2_w) / $ms2_nf}]
-lassign [strap_switch [expr {-$ms2_x}] $ms2_y $ms2_nf $ms2_fw $ms2_hx $ms2_combs] ms2_lo ms2_hi strap(MS2A)
-lassign [strap_switch $ms2_x $ms2_y $ms2_nf $ms2_fw $ms2_hx $ms2_combs] ms2_lo ms2_hi strap(MS2B)
-set b2a_box [list [expr {-$ms2_x - $ms2_hx - $pocket}] [expr {$ms2_y - $ms2_hy - $pocket}] \
-    [expr {-$ms2_x + $ms2_hx + $pocket}] [expr {$ms2_y + $ms2_hy + $pocket}]]
-set b2b_box [list [expr {$ms2_x - $ms2_hx - $pocket}] [expr {$ms2_y - $ms2_hy - $pocket}] \
-    [expr {$ms2_x + $ms2_hx + $pocket}] [expr {$ms2_y + $ms2_hy + $pocket}]]
-lassign [well_block [list $b2a_box $b2b_box]] dnw_s ring_s sub_s
-
-# x up to the band, vss down to the substrate ring, y on to RM below
-set s_x1 [expr {$ms2_x + $ms2_in}]
-set s_x2 [expr {$s_x1 + $spine}]
-spine_bar [expr {-$s_x2}] $ms2_lo [expr {-$s_x1}] $x_top
-spine_bar $s_x1 $ms2_lo $s_x2 $ms2_hi
-set sub_x [lindex $sub_s 2]
-stack metal3 [expr {$sub_x - 0.15}] [expr {$ms2_lo + 0.2}] [expr {$sub_x + 0.15}] [expr {$ms2_hi - 0.2}]
+# m: from the bar down over R2's upper pads and the Cc top plate
+set plate_west [expr {$cc_x - $mim_offset - $cc_side / 2 + $mim_inset}]
+set plate_east [expr {$cc_x - $mim_offset + $cc_side / 2 - $mim_inset}]
+set plate_south [expr {$cc_y - $cc_side / 2 + $mim_inset}]
+rect metal4 [expr {$r2_x - $r2_hx + 0.5}] [expr {$r2_y + $pad2_lo + 0.05}] $plate_east $m_top
+rect metal4 $plate_west $plate_south $plate_east $m_top
 
 # ==============================================================================
 #  Gate and body resistors
 # ==============================================================================
 
-# Port row: resistors stand above the substrate ring, each over its
-# terminal or one column aside. Gates leave their straps and bodies the
-# top side of their rings on met2.
-set rise [expr {[lindex $sub_u 3] + $tap / 2 + $gap + 1.1}]
-set body_dy [expr {0.265}]
-set mca_body [expr {$mca_x + $mc_hx - 1.2}]
-set mcb_body [expr {-$mca_x + $mc_hx - 1.2}]
-set ms1_body [expr {$ms1_hx - 1.2}]
-set mc_ring [expr {$mc_hy - $body_dy}]
-set ms1_ring [expr {$ms1_hy - $body_dy}]
+set east [expr {$sub_x + $tap / 2 + 1.2}]
 
-# name, terminal x, terminal y, column, length, strap (1) or ring (0)
-set port_resistors [list \
-    RGPA $strap(MPA) [expr {$mp_hy + 0.5}]  $strap(MPA) $rg_l 1 \
-    RBPA $mca_body   $mc_ring [expr {$strap(MCA) - $col_pitch}] $rb_l 0 \
-    RGMA $strap(MCA) [expr {$mc_hy + 0.5}]  $strap(MCA) $rgm_l 1 \
-    RB1  $ms1_body   $ms1_ring [expr {$ms1_strap - $col_pitch}] $rb_l 0 \
-    RG1  $ms1_strap  [expr {$ms1_hy + 0.5}] $ms1_strap $rg_l 1 \
-    RBPB $mcb_body   $mc_ring [expr {$strap(MCB) - $col_pitch}] $rb_l 0 \
-    RGMB $strap(MCB) [expr {$mc_hy + 0.5}]  $strap(MCB) $rgm_l 1 \
-    RGPB $strap(MPB) [expr {$mp_hy + 0.5}]  $strap(MPB) $rg_l 1]
-foreach {name xt yt column length strapped} $port_resistors {
-    if {$strapped} {
-        set fw [expr {$name in {RGPA RGPB} ? $mp_fw : ($name eq "RG1" ? $ms1_fw : $mc_fw)}]
-        rect metal1 [expr {$xt - 0.15}] [expr {$fw / 2}] [expr {$xt + 0.15}] [expr {$yt + 0.25}]
-    }
-    via_at metal2 $xt $yt
-    path2 $xt $yt $xt $rise $column $rise
-    via_at metal2 $column $rise
-    set upper [expr {$rise + $length + 2 * $pad_reach}]
-    resistor $name $column [expr {($rise + $upper) / 2}] 0.35 $length
-    set far($name) [list $column $upper]
-}
 
-# MPA and MPB reach their pockets' bodies on met3 above the spines
-set mp_ring [expr {$mp_hy - $body_dy}]
-foreach side {1 -1} {
-    set xp [expr {$side * $mpa_x + $mp_hx - 1.2}]
-    set xc [expr {$side * $mca_x + $mc_hx - 1.2}]
-    via_at metal3 $xp $mp_ring
-    via_at metal3 $xc $mc_ring
-    path3 $xp $mp_ring $xp $mc_ring $xc $mc_ring
-}
+set col_pitch 2.6
+set rb_reach [expr {$rb_l / 2 + $pad_reach}]
+set rg_reach [expr {$rg_l / 2 + $pad_reach}]
+set rm_reach [expr {$rm_l / 2 + $pad_reach}]
 
-# vc over the short ones, vss from the long ones to a substrate tap strip
-set vc_top [expr {$rise + $rg_l + 2 * $pad_reach + 1.0}]
-foreach name {RGPA RGPB} {
-    lassign $far($name) xr yr
-    via_at metal2 $xr $yr
-    path2 $xr $yr $xr $vc_top
-}
-set tap_top [expr {$rise + $rb_l + 2 * $pad_reach + 2.2}]
-foreach name {RBPA RGMA RB1 RBPB RGMB} {
-    lassign $far($name) xr yr
-    rect metal1 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$xr + 0.2}] $tap_top
-}
-tap_strip psd psc [expr {[lindex $far(RBPA) 0] - 0.8}] [expr {$tap_top - $tap / 2}] \
-    [expr {[lindex $far(RGMB) 0] + 0.8}] [expr {$tap_top + $tap / 2}]
-lassign $far(RG1) vcn_x vcn_y
-via_at metal1 $vcn_x $vcn_y
+# MS1: RG1 and RB1 above R1B, turned along the RF path. The gate leaves
+# the strap on met2, the body leaves the top of the ring on met2.
+set ring_top_y [expr {$ms1_hy - 0.265}]
+set body_x [expr {$ms1_hx - 1.2}]
+set rg1_y [expr {$ms1_hy + 0.3}]
+lassign [resistor RG1 0 0 0.35 $rg_l 1 1] rg_hx rg_hy
+set rg1_x [expr {$east + $rg_hx}]
+place RG1 $rg1_x $rg1_y $rg_hx $rg_hy
+set rb1_y [expr {$rg1_y + 2 * $rg_hy + 0.8}]
+lassign [resistor RB1 0 0 0.35 $rb_l 1 1] rb_hx rb_hy
+set rb1_x [expr {$east + $rb_hx}]
+place RB1 $rb1_x $rb1_y $rb_hx $rb_hy
 
-# MS3A and MS3B: gates and body leave on met2 above the switches, ordered
-# so that no route crosses another, to RB3, RG3B and RG3A east of the
-# substrate ring. RB3 stands next to the ring, which its lower pad meets
-# in met1.
-set top3 [expr {$ms3_y + $ms3_hy + 0.5}]
-set col1 [expr {[lindex $sub_m 2] + $tap / 2 + 1.2}]
-set ms3b_body [expr {$ms3_x + $ms3_hx - 1.2}]
-set b3_y [expr {$ms3_y + $ms3_hy - $body_dy}]
-set routes3 [list \
-    RG3B $strap(MS3B) $top3                            1 $rg3_l 1 \
-    RB3  $ms3b_body   [expr {$top3 + $route_pitch}]     0 $rb_l  0 \
-    RG3A $strap(MS3A) [expr {$top3 + 2 * $route_pitch}] 2 $rg3_l 1]
-foreach {name xt yr k length strapped} $routes3 {
-    set column [expr {$col1 + $k * $col_pitch}]
-    if {$strapped} {
-        rect metal1 [expr {$xt - 0.15}] [expr {$ms3_y + $ms3_fw / 2}] [expr {$xt + 0.15}] [expr {$yr + 0.25}]
-        via_at metal2 $xt $yr
-    } else {
-        via_at metal2 $xt $b3_y
-        path2 $xt $b3_y $xt $yr
-    }
-    path2 $xt $yr $column $yr
-    via_at metal2 $column $yr
-    set low3($name) [list $column [hang $name $column $yr $length]]
-}
-set ms3a_body [expr {-$ms3_x + $ms3_hx - 1.2}]
-via_at metal3 $ms3a_body $b3_y
-via_at metal3 $ms3b_body $b3_y
-path3 $ms3a_body $b3_y $ms3b_body $b3_y
-lassign $low3(RB3) xr yr
-rect metal1 [expr {[lindex $sub_m 2] - 0.185}] [expr {$yr - 0.2}] $xr [expr {$yr + 0.2}]
+rect metal1 [expr {$ms1_strap - 0.15}] [expr {$ms1_fw / 2}] [expr {$ms1_strap + 0.15}] [expr {$rg1_y + 0.25}]
+via_at metal2 $ms1_strap $rg1_y
+via_at metal2 [expr {$rg1_x - $rg_reach}] $rg1_y
+path2 $ms1_strap $rg1_y [expr {$rg1_x - $rg_reach}] $rg1_y
 
-# RDNW as equal units in series east of them
+via_at metal2 $body_x $ring_top_y
+via_at metal2 [expr {$rb1_x + $rb_reach}] $rb1_y
+path2 $body_x $ring_top_y $body_x $rb1_y [expr {$rb1_x + $rb_reach}] $rb1_y
+rect metal1 [expr {$sub_x - 0.185}] [expr {$rb1_y - 0.2}] [expr {$rb1_x - $rb_reach}] [expr {$rb1_y + 0.2}]
+
+# MS2A and MS2B: RB in the first column, RG and RM in the second, vc on
+# met2 in the third
+set col1 [expr {$east + $rb_hy}]
+set col2 [expr {$col1 + $col_pitch}]
+set col3 [expr {$col2 + $col_pitch}]
+set ms2_ring_top [expr {$ms2_hy - 0.265}]
+set body2_x [expr {$ms2_hx - 1.2}]
+foreach {name yc strap} [list A $ms2a_y $ms2a_strap B $ms2b_y $ms2b_strap] {
+    set body_y [expr {$yc + $ms2_ring_top}]
+    set rb_y [expr {$body_y - $rb_reach}]
+    resistor RB2$name $col1 $rb_y 0.35 $rb_l
+    via_at metal2 $body2_x $body_y
+    via_at metal2 $col1 $body_y
+    path2 $body2_x $body_y $col1 $body_y
+    set tie_y [expr {$rb_y - $rb_reach}]
+    rect metal1 [expr {$sub_x - 0.185}] [expr {$tie_y - 0.2}] $col1 [expr {$tie_y + 0.2}]
+
+    set rg_y [expr {$yc + $rg_reach}]
+    resistor RG2$name $col2 $rg_y 0.35 $rg_l
+    via_at metal2 $strap $yc
+    via_at metal2 $col2 $yc
+    path2 $strap $yc $col2 $yc
+    set vc_y($name) [expr {$rg_y + $rg_reach}]
+    via_at metal2 $col2 $vc_y($name)
+    path2 $col2 $vc_y($name) $col3 $vc_y($name)
+}
+path2 $col3 $vc_y(A) $col3 $vc_y(B)
+
+# RM from the y spine's met4 to vss, under the spine between RG2A and
+# RG2B. Its stack is 0.4 um square, because a smaller via3 box gets no cut
+# in the GDS.
+set rm_y [expr {$ms2a_y - 2.4 - $rm_reach - 1.86}]
+resistor RM $col2 $rm_y 0.35 $rm_l
+set rm_top [expr {$rm_y + $rm_reach}]
+stack metal4 [expr {$col2 - 0.2}] [expr {$rm_top - 0.2}] [expr {$col2 + 0.2}] [expr {$rm_top + 0.2}]
+set rm_tie [expr {$rm_y - $rm_reach}]
+via_at metal2 $col2 $rm_tie
+via_at metal2 $sub_x $rm_tie
+path2 $col2 $rm_tie $sub_x $rm_tie
+
+# RDNW as equal units in series, folded east of the rest and below R1B
 set rd_unit [expr {$rdnw_l / $rdnw_units}]
 set rd_reach [expr {$rd_unit / 2 + $pad_reach}]
-set col4 [expr {$col1 + 3 * $col_pitch}]
-set rd_high [expr {$ms3_y + $rd_reach}]
-set rd_low [expr {$ms3_y - $rd_reach}]
+set col4 [expr {$col3 + $col_pitch}]
+set rd_top [expr {$r1_y - $r1_hy - 1.0}]
+set rd_y [expr {$rd_top - $rd_reach - 1.86}]
+set rd_high [expr {$rd_y + $rd_reach}]
+set rd_low [expr {$rd_y - $rd_reach}]
 for {set k 0} {$k < $rdnw_units} {incr k} {
     set xk [expr {$col4 + $k * $col_pitch}]
-    resistor RDNW$k $xk $ms3_y 0.35 $rd_unit
+    resistor RDNW$k $xk $rd_y 0.35 $rd_unit
     if {$k > 0} {
         set yj [expr {$k % 2 ? $rd_low : $rd_high}]
         rect metal1 [expr {$xk - $col_pitch - 0.2}] [expr {$yj - 0.2}] [expr {$xk + 0.2}] [expr {$yj + 0.2}]
@@ -670,110 +477,31 @@ for {set k 0} {$k < $rdnw_units} {incr k} {
 set rd_last [expr {$col4 + ($rdnw_units - 1) * $col_pitch}]
 set rd_free [expr {$rdnw_units % 2 ? $rd_low : $rd_high}]
 
-# MS2A and MS2B: resistors hang under the substrate ring, RM under the y
-# spine, which reaches its upper pad through a stack
-set drop [expr {[lindex $sub_s 1] - $tap / 2 - $gap - 1.1}]
-set ms2a_body [expr {-$ms2_x + $ms2_hx - 1.2}]
-set ms2b_body [expr {$ms2_x + $ms2_hx - 1.2}]
-set b2_y [expr {$ms2_y - $ms2_hy + $body_dy}]
-set stack_resistors [list \
-    RB2A $ms2a_body    $b2_y [expr {$strap(MS2A) - $col_pitch}] $rb_l 0 \
-    RG2A $strap(MS2A) [expr {$ms2_y - $ms2_hy - 0.5}] $strap(MS2A) $rg_l 1 \
-    RB2B $ms2b_body    $b2_y $ms2b_body $rb_l 0 \
-    RG2B $strap(MS2B) [expr {$ms2_y - $ms2_hy - 0.5}] [expr {$ms2b_body + $col_pitch}] $rg_l 1]
-foreach {name xt yt column length strapped} $stack_resistors {
-    if {$strapped} {
-        rect metal1 [expr {$xt - 0.15}] [expr {$yt - 0.25}] [expr {$xt + 0.15}] [expr {$ms2_y - $ms2_fw / 2}]
-    }
-    via_at metal2 $xt $yt
-    path2 $xt $yt $xt $drop $column $drop
-    via_at metal2 $column $drop
-    set low2($name) [list $column [hang $name $column $drop $length]]
-}
-spine_bar [expr {-$spine / 2}] [expr {$drop - 0.2}] [expr {$spine / 2}] $ms2_hi
-set low2(RM) [list 0 [hang RM 0 $drop $rm_l]]
-stack metal3 -0.2 [expr {$drop - 0.2}] 0.2 [expr {$drop + 0.2}]
-
-set vc_low [lindex $low2(RG2A) 1]
-foreach name {RG2A RG2B} {
-    via_at metal2 {*}$low2($name)
-}
-path2 [lindex $low2(RG2A) 0] $vc_low [lindex $low2(RG2B) 0] $vc_low
-set tap_low [expr {[lindex $low2(RM) 1] - 2.2}]
-foreach name {RB2A RM RB2B} {
-    lassign $low2($name) xr yr
-    rect metal1 [expr {$xr - 0.2}] $tap_low [expr {$xr + 0.2}] [expr {$yr + 0.2}]
-}
-tap_strip psd psc [expr {[lindex $low2(RB2A) 0] - 0.8}] [expr {$tap_low - $tap / 2}] \
-    [expr {[lindex $low2(RB2B) 0] + 0.8}] [expr {$tap_low + $tap / 2}]
-
-# ==============================================================================
-#  Control buses
-# ==============================================================================
-
-# vdd, vc and dnw on met3 east of everything, fed on met2
-set bus_x [expr {max($row_out, $rd_last) + $gap + $bus}]
-set vdd_x $bus_x
-set vc_x [expr {$bus_x + $bus_pitch}]
-set dnw_x [expr {$bus_x + 2 * $bus_pitch}]
-
-foreach name {RG3A RG3B} {
-    lassign $low3($name) xr yr
-    via_at metal2 $xr $yr
-    feed $vdd_x $xr $yr
-}
-via_at metal2 $col4 $rd_high
-path2 $col4 $rd_high $col4 [expr {$rd_high + 1.0}]
-feed $vdd_x $col4 [expr {$rd_high + 1.0}]
+# dnw: RDNW's free end to an n-tap on the ring, above the vc line
+set dnw_y [expr {$vc_y(A) + 2.0}]
 via_at metal2 $rd_last $rd_free
-feed $dnw_x $rd_last $rd_free
-bus_line $vdd_x [lindex $low3(RG3A) 1] $rd_low
-
-feed $vc_x [lindex $far(RGPA) 0] $vc_top
-feed $vc_x [lindex $low2(RG2B) 0] $vc_low
-bus_line $vc_x $vc_top $vc_low
-
-# vss on met3 west of everything, joining the substrate rings and tap
-# strips in metal
-set vss_bus [expr {-$row_out - $gap - $bus}]
-foreach sub [list $sub_u $sub_m $sub_s] yf [list 0 $ms3_y $ms2_y] {
-    via_at metal2 [lindex $sub 0] $yf
-    feed $vss_bus [lindex $sub 0] $yf
-}
-foreach {xs ys} [list [lindex $far(RBPA) 0] $tap_top [lindex $low2(RB2A) 0] $tap_low] {
-    via_at metal2 $xs $ys
-    feed $vss_bus $xs $ys
-}
-bus_line $vss_bus $tap_top $tap_low
-
-# dnw from each n-tap ring's east side
-# The feeds pass the vss stacks of the outer spines above or below them.
-set dnw_u_y [expr {($mp_hy + $port_hy) / 2}]
-set dnw_m_y [expr {$rd_low - 2.0}]
-set dnw_s_y [expr {$ms2_y - $ms2_hy + 0.5}]
-foreach ring [list $ring_u $ring_m $ring_s] yf [list $dnw_u_y $dnw_m_y $dnw_s_y] {
-    ring_via [lindex $ring 2] $yf
-    feed $dnw_x [lindex $ring 2] $yf
-}
-bus_line $dnw_x $dnw_u_y $dnw_s_y
+path2 $rd_last $rd_free $rd_last $dnw_y $ring_x $dnw_y
+rect viali [expr {$ring_x - 0.085}] [expr {$dnw_y - 0.3}] [expr {$ring_x + 0.085}] [expr {$dnw_y + 0.3}]
+rect metal1 [expr {$ring_x - 0.185}] [expr {$dnw_y - 0.4}] [expr {$ring_x + 0.185}] [expr {$dnw_y + 0.4}]
+via_at metal2 $ring_x $dnw_y
 
 # ==============================================================================
 #  Ports
 # ==============================================================================
 
-pin a   metal3 [expr {($a_x1 + $a_x2) / 2}] 0
-pin b   metal3 [expr {-($a_x1 + $a_x2) / 2}] 0
-pin vc  metal3 $vc_x [expr {($vc_top + $vc_low) / 2}]
-pin vcn metal1 $vcn_x $vcn_y
-pin vdd metal3 $vdd_x $rd_high
-pin vss metal3 [expr {($s_x1 + $s_x2) / 2}] $ms2_y
-pin b1  metal1 $ms1_body $ms1_ring
-pin b2a metal1 $ms2a_body $b2_y
-pin b2b metal1 $ms2b_body $b2_y
-pin b3  metal1 $ms3b_body $b3_y
-pin bpa metal1 $mca_body $mc_ring
-pin bpb metal1 $mcb_body $mc_ring
-pin dnw metal3 $dnw_x $dnw_s_y
+via_at metal1 [expr {$rg1_x + $rg_reach}] $rg1_y
+via_at metal1 $col4 $rd_high
+
+pin a   metal3 [expr {-$spine_out - 0.5}] 0
+pin b   metal3 [expr {$spine_out + 0.5}] 0
+pin vc  metal2 $col3 [expr {($vc_y(A) + $vc_y(B)) / 2}]
+pin vcn metal1 [expr {$rg1_x + $rg_reach}] $rg1_y
+pin vdd metal1 $col4 $rd_high
+pin vss metal3 [expr {-$spine_out + 0.5}] $ms2b_y
+pin b1  metal1 $body_x $ring_top_y
+pin b2a metal1 $body2_x [expr {$ms2a_y + $ms2_ring_top}]
+pin b2b metal1 $body2_x [expr {$ms2b_y + $ms2_ring_top}]
+pin dnw metal1 $ring_x $dnw_y
 
 gds write atten_8
 quit -noprompt

@@ -35,8 +35,8 @@ Xbit0p5  n3   vc0 vdd vss           atten_0p5
 Xind2    n3   n4                    atten_ind henry=0.5n
 Xbit1    n4   vc1 vdd vss           atten_1
 Xind3    n4   n6                    atten_ind henry=0.6n
-Xbit8    n6   n7  vc4 vcn4 vdd vss  b1_8 b2a_8 b2b_8 b3_8 bpa_8 bpb_8 dnw_8  atten_8
-Xwells8  b1_8 b2a_8 b2b_8 b3_8 bpa_8 bpb_8 dnw_8 vss  atten_8_wells
+Xbit8    n6   n7  vc4 vcn4 vdd vss  b1_8 b2a_8 b2b_8 dnw_8  atten_8
+Xwells8  b1_8 b2a_8 b2b_8 dnw_8 vss  atten_8_wells
 Xind4    n7   n9                    atten_ind henry=0.6n
 Xwire4   n9   n10 vss               atten_wire
 Xbit2    n10  n11 vc2 vcn2 vdd vss  atten_2

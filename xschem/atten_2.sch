@@ -23,7 +23,7 @@ T {It is driven from vcn and conducts in the reference state.} 460 -1030 0 0 0.2
 T {Shunt arm} -260 -480 0 0 0.5 0.5 {layer=4}
 T {R2 is a pad value centred over the whole chain,} 460 -350 0 0 0.25 0.25 {}
 T {with the switch resistance absorbed.} 460 -325 0 0 0.25 0.25 {}
-T {CC trims the phase compensation that MCA and MCB carry.} 460 -300 0 0 0.25 0.25 {}
+T {CC is the phase compensation, sized from the section phase equation.} 460 -300 0 0 0.25 0.25 {}
 T {MS2A and MS2B in series halve the off swing on each (compression).} 460 -130 0 0 0.25 0.25 {}
 T {Their width keeps the on resistance near 5% of R2 (corner drift).} 460 -100 0 0 0.25 0.25 {}
 T {The gate resistors (RG) exceed ten times the gate reactance at 1 GHz,} 460 230 0 0 0.25 0.25 {}
@@ -42,8 +42,9 @@ N -370 -700 -350 -700 {lab=a}
 N 350 -700 370 -700 {lab=b}
 N -320 -740 -320 -720 {lab=vss}
 N 320 -740 320 -720 {lab=vss}
-N -290 -700 -250 -700 {lab=na}
-N 250 -700 290 -700 {lab=nb}
+N -290 -700 -60 -700 {lab=m}
+N -60 -700 0 -700 {lab=m}
+N 0 -700 290 -700 {lab=m}
 N 0 -1050 0 -1030 {lab=a}
 N 0 -970 0 -950 {lab=b}
 N -110 -1000 -70 -1000 {lab=g1}
@@ -117,15 +118,15 @@ C {devices/ipin.sym} -1100 -840 0 0 {name=p3 lab=vc}
 C {devices/ipin.sym} -1100 -810 0 0 {name=p4 lab=vcn}
 C {devices/iopin.sym} -1100 -780 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -1100 -750 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -320 -700 1 0 {name=R1A[23:0]
+C {sky130_fd_pr/res_high_po.sym} -320 -700 1 0 {name=R1A[19:0]
 W=5.73
-L=0.6
+L=0.989
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 320 -700 1 0 {name=R1B[23:0]
+C {sky130_fd_pr/res_high_po.sym} 320 -700 1 0 {name=R1B[19:0]
 W=5.73
-L=0.6
+L=0.989
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -133,9 +134,7 @@ C {devices/lab_pin.sym} -370 -700 0 0 {name=l7 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 370 -700 0 1 {name=l8 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} -320 -740 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -740 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -250 -700 0 1 {name=l11 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 250 -700 0 0 {name=l151 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 0 -700 0 1 {name=l152 sig_type=std_logic lab=m}
+C {devices/lab_wire.sym} -60 -700 0 0 {name=l11 sig_type=std_logic lab=m}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -1000 0 0 {name=MS1
 W=400
 L=0.15
@@ -176,14 +175,14 @@ C {devices/lab_pin.sym} 140 -880 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -880 0 1 {name=l19 sig_type=std_logic lab=dnw}
 C {sky130_fd_pr/res_high_po.sym} -140 -290 0 0 {name=R2
 W=5.73
-L=1.97
+L=1.970
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -290 0 0 {name=CC
 model=cap_mim_m3_1
-W=1.5
-L=1.5
+W=2.98
+L=2.98
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -290 0 0 {name=l20 sig_type=std_logic lab=vss}
@@ -277,289 +276,10 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/diode.sym} 1800 -400 0 0 {name=DDNW
 model=model__parasitic__diode_ps2dn
-area=3280
-perim=492
+area=1360
+perim=204
 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -650 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1760 -600 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1800 -500 0 0 {name=l39 sig_type=std_logic lab=dnw}
 C {devices/lab_pin.sym} 1800 -350 0 1 {name=l40 sig_type=std_logic lab=vss}
-N 2620 -1030 2620 -1050 {lab=na}
-N 2620 -970 2620 -950 {lab=m}
-N 2580 -1000 2540 -1000 {lab=g3a}
-N 2620 -1000 2680 -1000 {lab=b3}
-N 2400 -1030 2400 -1050 {lab=vdd}
-N 2400 -970 2400 -950 {lab=g3a}
-N 2380 -1000 2340 -1000 {lab=vss}
-N 2620 -730 2620 -750 {lab=m}
-N 2620 -670 2620 -650 {lab=nb}
-N 2580 -700 2540 -700 {lab=g3b}
-N 2620 -700 2680 -700 {lab=b3}
-N 2400 -730 2400 -750 {lab=vdd}
-N 2400 -670 2400 -650 {lab=g3b}
-N 2380 -700 2340 -700 {lab=vss}
-N 2850 -880 2850 -900 {lab=b3}
-N 2850 -820 2850 -800 {lab=vss}
-N 2830 -850 2790 -850 {lab=vss}
-N 3320 -1030 3320 -1050 {lab=a}
-N 3320 -970 3320 -950 {lab=pa}
-N 3280 -1000 3240 -1000 {lab=gma}
-N 3320 -1000 3380 -1000 {lab=bpa}
-N 3100 -1030 3100 -1050 {lab=vss}
-N 3100 -970 3100 -950 {lab=gma}
-N 3080 -1000 3040 -1000 {lab=vss}
-N 3320 -730 3320 -750 {lab=pa}
-N 3320 -670 3320 -650 {lab=vss}
-N 3280 -700 3240 -700 {lab=gpa}
-N 3320 -700 3380 -700 {lab=bpa}
-N 3100 -730 3100 -750 {lab=vc}
-N 3100 -670 3100 -650 {lab=gpa}
-N 3080 -700 3040 -700 {lab=vss}
-N 3550 -880 3550 -900 {lab=bpa}
-N 3550 -820 3550 -800 {lab=vss}
-N 3530 -850 3490 -850 {lab=vss}
-N 4020 -1030 4020 -1050 {lab=b}
-N 4020 -970 4020 -950 {lab=pb}
-N 3980 -1000 3940 -1000 {lab=gmb}
-N 4020 -1000 4080 -1000 {lab=bpb}
-N 3800 -1030 3800 -1050 {lab=vss}
-N 3800 -970 3800 -950 {lab=gmb}
-N 3780 -1000 3740 -1000 {lab=vss}
-N 4020 -730 4020 -750 {lab=pb}
-N 4020 -670 4020 -650 {lab=vss}
-N 3980 -700 3940 -700 {lab=gpb}
-N 4020 -700 4080 -700 {lab=bpb}
-N 3800 -730 3800 -750 {lab=vc}
-N 3800 -670 3800 -650 {lab=gpb}
-N 3780 -700 3740 -700 {lab=vss}
-N 4250 -880 4250 -900 {lab=bpb}
-N 4250 -820 4250 -800 {lab=vss}
-N 4230 -850 4190 -850 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -1000 0 0 {name=MS3A
-W=450
-L=0.15
-nf=90
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -1050 0 1 {name=l100 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 2620 -950 0 1 {name=l101 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 2540 -1000 0 0 {name=l102 sig_type=std_logic lab=g3a}
-C {devices/lab_pin.sym} 2680 -1000 0 1 {name=l103 sig_type=std_logic lab=b3}
-C {sky130_fd_pr/res_high_po.sym} 2400 -1000 0 0 {name=RG3A
-W=0.35
-L=20.56
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2400 -1050 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2400 -950 0 1 {name=l105 sig_type=std_logic lab=g3a}
-C {devices/lab_pin.sym} 2340 -1000 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -700 0 0 {name=MS3B
-W=450
-L=0.15
-nf=90
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -750 0 1 {name=l107 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 2620 -650 0 1 {name=l108 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 2540 -700 0 0 {name=l109 sig_type=std_logic lab=g3b}
-C {devices/lab_pin.sym} 2680 -700 0 1 {name=l110 sig_type=std_logic lab=b3}
-C {sky130_fd_pr/res_high_po.sym} 2400 -700 0 0 {name=RG3B
-W=0.35
-L=20.56
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2400 -750 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2400 -650 0 1 {name=l112 sig_type=std_logic lab=g3b}
-C {devices/lab_pin.sym} 2340 -700 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2850 -850 0 0 {name=RB3
-W=0.35
-L=20.56
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2850 -900 0 1 {name=l114 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 2850 -800 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2790 -850 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -1000 0 0 {name=MCA
-W=20
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -1050 0 1 {name=l117 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 3320 -950 0 1 {name=l118 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 3240 -1000 0 0 {name=l119 sig_type=std_logic lab=gma}
-C {devices/lab_pin.sym} 3380 -1000 0 1 {name=l120 sig_type=std_logic lab=bpa}
-C {sky130_fd_pr/res_high_po.sym} 3100 -1000 0 0 {name=RGMA
-W=0.35
-L=20.56
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3100 -1050 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3100 -950 0 1 {name=l122 sig_type=std_logic lab=gma}
-C {devices/lab_pin.sym} 3040 -1000 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -700 0 0 {name=MPA
-W=10
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -750 0 1 {name=l124 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 3320 -650 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3240 -700 0 0 {name=l126 sig_type=std_logic lab=gpa}
-C {devices/lab_pin.sym} 3380 -700 0 1 {name=l127 sig_type=std_logic lab=bpa}
-C {sky130_fd_pr/res_high_po.sym} 3100 -700 0 0 {name=RGPA
-W=0.35
-L=2.25
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3100 -750 0 1 {name=l128 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 3100 -650 0 1 {name=l129 sig_type=std_logic lab=gpa}
-C {devices/lab_pin.sym} 3040 -700 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3550 -850 0 0 {name=RBPA
-W=0.35
-L=20.56
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3550 -900 0 1 {name=l131 sig_type=std_logic lab=bpa}
-C {devices/lab_pin.sym} 3550 -800 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3490 -850 0 0 {name=l133 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -1000 0 0 {name=MCB
-W=20
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -1050 0 1 {name=l134 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 4020 -950 0 1 {name=l135 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 3940 -1000 0 0 {name=l136 sig_type=std_logic lab=gmb}
-C {devices/lab_pin.sym} 4080 -1000 0 1 {name=l137 sig_type=std_logic lab=bpb}
-C {sky130_fd_pr/res_high_po.sym} 3800 -1000 0 0 {name=RGMB
-W=0.35
-L=20.56
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3800 -1050 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3800 -950 0 1 {name=l139 sig_type=std_logic lab=gmb}
-C {devices/lab_pin.sym} 3740 -1000 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -700 0 0 {name=MPB
-W=10
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -750 0 1 {name=l141 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 4020 -650 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3940 -700 0 0 {name=l143 sig_type=std_logic lab=gpb}
-C {devices/lab_pin.sym} 4080 -700 0 1 {name=l144 sig_type=std_logic lab=bpb}
-C {sky130_fd_pr/res_high_po.sym} 3800 -700 0 0 {name=RGPB
-W=0.35
-L=2.25
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3800 -750 0 1 {name=l145 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 3800 -650 0 1 {name=l146 sig_type=std_logic lab=gpb}
-C {devices/lab_pin.sym} 3740 -700 0 0 {name=l147 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4250 -850 0 0 {name=RBPB
-W=0.35
-L=20.56
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 4250 -900 0 1 {name=l148 sig_type=std_logic lab=bpb}
-C {devices/lab_pin.sym} 4250 -800 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4190 -850 0 0 {name=l150 sig_type=std_logic lab=vss}
-L 4 2340 -1160 4400 -1160 {}
-T {Balance switches} 2340 -1200 0 0 0.5 0.5 {layer=4}
-T {MS3A and MS3B are always on. They give each series arm the share of nfet_01v8 on resistance that MS1 and the stack give} 2340 -560 0 0 0.25 0.25 {}
-T {the reference state and the shunt arm, so the step holds when the MOS corner moves against the resistors.} 2340 -535 0 0 0.25 0.25 {}
-T {Their gate resistors are long, because these gates never switch and a short one wastes signal in the reference state.} 2340 -510 0 0 0.25 0.25 {}
-T {Port compensation} 3300 -1200 0 0 0.5 0.5 {layer=4}
-T {MCA and MCB are held off and act as capacitors of the switches' own kind. MPA and MPB ground them in the attenuating} 3300 -460 0 0 0.25 0.25 {}
-T {state, whose lag against the ports then tracks the lead of MS1's off capacitance and the reference lag of the off stack.} 3300 -435 0 0 0.25 0.25 {}
-T {DB3, DBPA and DBPB are junction estimates of the new pockets, scaled from their devices' width as DB1 and DB2A are.} 3300 -410 0 0 0.25 0.25 {}
-N 2950 -880 2950 -900 {lab=b3}
-N 2950 -820 2950 -800 {lab=dnw}
-C {sky130_fd_pr/diode.sym} 2950 -850 2 1 {name=DB3
-model=model__parasitic__diode_pw2dn
-area=1e-6
-perim=2804.6
-spiceprefix=X}
-C {devices/lab_pin.sym} 2950 -900 0 1 {name=l295a sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 2950 -800 0 1 {name=l295b sig_type=std_logic lab=dnw}
-N 3650 -880 3650 -900 {lab=bpa}
-N 3650 -820 3650 -800 {lab=dnw}
-C {sky130_fd_pr/diode.sym} 3650 -850 2 1 {name=DBPA
-model=model__parasitic__diode_pw2dn
-area=1e-6
-perim=130.2
-spiceprefix=X}
-C {devices/lab_pin.sym} 3650 -900 0 1 {name=l365a sig_type=std_logic lab=bpa}
-C {devices/lab_pin.sym} 3650 -800 0 1 {name=l365b sig_type=std_logic lab=dnw}
-N 4350 -880 4350 -900 {lab=bpb}
-N 4350 -820 4350 -800 {lab=dnw}
-C {sky130_fd_pr/diode.sym} 4350 -850 2 1 {name=DBPB
-model=model__parasitic__diode_pw2dn
-area=1e-6
-perim=130.2
-spiceprefix=X}
-C {devices/lab_pin.sym} 4350 -900 0 1 {name=l435a sig_type=std_logic lab=bpb}
-C {devices/lab_pin.sym} 4350 -800 0 1 {name=l435b sig_type=std_logic lab=dnw}
-T {450 um, so the arm swings with the MOS corner as much as MS1 and the stack do} 2680 -1070 0 0 0.2 0.2 {}
-T {450 um, as MS3A} 2680 -770 0 0 0.2 0.2 {}
-T {20 um, for the attenuating-state lag at 3 GHz} 3380 -1070 0 0 0.2 0.2 {}
-T {10 um, about 90 ohm on, small against the reactance of MCA} 3380 -770 0 0 0.2 0.2 {}
-T {20 um, as MCA} 4080 -1070 0 0 0.2 0.2 {}
-T {10 um, as MPA} 4080 -770 0 0 0.2 0.2 {}
-T {900 um of devices} 2990 -870 0 0 0.2 0.2 {}
-T {30 um of devices} 3690 -870 0 0 0.2 0.2 {}
-T {30 um of devices} 4390 -870 0 0 0.2 0.2 {}

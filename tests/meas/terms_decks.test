@@ -70,7 +70,7 @@ proc compare {deck sheet shunt_name} {
 # ------------------------------------------------------------------------------
 
 test terms-deck-8 {terms_8.sp sizes are atten_8's} -body {
-    compare terms_8.sp atten_8.sch {R2[2:0]}
+    compare terms_8.sp atten_8.sch {R2[3:0]}
 } -result {}
 
 test terms-deck-4 {terms_4.sp sizes are atten_4's} -body {
@@ -82,7 +82,7 @@ test terms-deck-2 {terms_2.sp sizes are atten_2's} -body {
 } -result {}
 
 test terms-deck-slip {another cell's deck is caught} -body {
-    compare terms_4.sp atten_8.sch {R2[2:0]}
-} -result {{ms1_w 400, MS1 W 160} {ms1_nf 80, MS1 nf 4} {ms2_w 300, MS2A W 240} {ms2_nf 60, MS2A nf 4} {r2_l 1.88, R2[2:0] L 1.4} {cc_w 4.4, CC W 4.35} {cc_l 4.4, CC L 4.35}}
+    compare terms_4.sp atten_8.sch {R2[3:0]}
+} -result {{ms1_nf 80, MS1 nf 8} {ms2_w 300, MS2A W 640} {ms2_nf 60, MS2A nf 8} {r2_l 1.775, R2[3:0] L 1.500} {cc_w 5.59, CC W 18.26} {cc_l 5.59, CC L 18.26}}
 
 cleanupTests
