@@ -348,12 +348,13 @@ a match near -12.5 dB at 3 GHz (ss_hot, attenuating state), short of the
 -16 dB of the review. Input P1dB of the chain with this sheet was 18.6 dBm
 at tt (p1db bench, schematic), the S21 estimate of the supply sideband
 -62.5 dBc at tt and the settling 15.5 ns at tt (schematic). This structure
-was chosen and drawn.
+was drawn and tried in the chain (attempt 9, section 20).
 =======
 17. Balance switches in the 4 dB and 2 dB sections
 ==================================================
 
-atten_4 and atten_2 were given the structure of atten_8: always-on
+With attempt 9 (section 20) both sheets returned to their form before the
+change. The sizing below is kept as a record. atten_4 and atten_2 were given the structure of atten_8: always-on
 series switches MS3A and MS3B between each R1 arm and m, and an off
 nfet_01v8 at each port (MCA, MCB) grounded by MPA and MPB in the
 attenuating state. Both sections were sized on the schematic with
@@ -436,6 +437,9 @@ xhrpoly that fails P+ poly.1a.
 19. KLU on the redrawn atten_8
 ==============================
 
+This section concerns the drawn cell of attempt 9. With the cell before the
+change, KLU converges as before and the configurations run on it again.
+
 With the redrawn atten_8 one sparams run of the chain took 360 to 800 s
 against 42 s before. Every operating point needed about 1900 Newton
 iterations and dynamic gmin stepping, and the terms_wiring deck failed its
@@ -445,5 +449,52 @@ to stall Newton. Raising the threshold was no cure (pivrel 1e-2 converged
 the chain but not terms_wiring, 0.1 failed terms_wiring, 0.5 and 1.0 took
 3300 and 27000 iterations). The sparse solver converges the same chain in
 about 36 iterations, with S-parameters within 1e-10 of KLU's at pivrel
-1e-2, so every configuration now runs on it (signoff/chain.toml and
-signoff/atten_core.toml).
+1e-2, so a cell of that kind must run on the sparse solver.
+
+20. Attempt 9, the structure of attempt 8 drawn
+===============================================
+
+The sheet of attempt 8 was drawn (layout/atten_8.tcl at commit 4169780,
+75.0 x 315.8 um), passed DRC, LVS and section_function, and was run alone
+(`make section-terms CELL=8`, run "terms-018adf7", extracted) and in the
+chain (`make centre-baseline`, run "centre-018adf7", extracted atten_8 with
+the other sections on their schematics, the 4 and 2 dB sections of
+section 17). The tracking held, and the cell lost in loss and in phase
+offset. The figures are compared in the following table with the cell
+before the change (run "terms-1c94606", extracted, and run "ci-27e0095"
+for the chain).
+
+| Figure | Cell before the change | Attempt 9 |
+|--------|------------------------|-----------|
+| atten_8 step spread at 3 GHz, 12 cases | 0.81 dB | 0.26 dB |
+| atten_8 phase spread at 3 GHz, 12 cases | 5.77 deg | 2.04 deg |
+| atten_8 added phase at 3 GHz, tt | -0.28 deg | +5.67 deg |
+| atten_8 reference loss at 2 GHz, tt | 0.58 dB | 1.18 dB |
+| atten_8 worst \|S11\| at 3 GHz, tt | -14.36 dB | -11.09 dB (reference state) |
+| Chain insertion loss, worst of five corners | 3.79 dB | 6.81 dB at ss_hot (limit 6.0) |
+| Chain added phase, worst of five corners | 4.73 deg | 18.2 deg at ff_hot (limit 6.0) |
+| Chain RMS error, worst of five corners | 0.485 dB | 0.322 dB |
+| Chain worst \|S22\|, five corners | -10.98 dB | -8.96 dB at ss_cold |
+
+The drawing adds about 0.48 dB of reference loss to the schematic's
+0.70 dB at 2 GHz. With the extracted capacitances removed from the cell
+the loss was 0.95 dB, and with the wire resistance removed it was
+0.84 dB, so both share in it. The same wiring delays the reference state
+more than the attenuating one and turns the section's added phase from
+-3.96 degrees on the schematic to +5.67 degrees, which the chain carries
+as +5.75 degrees on the 8 dB bit and +9.92 degrees on the 16 dB bit at
+3 GHz, tt.
+
+Sizes were tried on the extraction at tt and ss_hot. MS1 of 240 and 320 um
+gave 1.01 and 0.92 dB of reference loss, with added phase of +6.86 and
++8.20 degrees. A CC of 12 um brought the phase to +1.6 degrees, and 14 um
+would centre it, but its lag is R times CC again, which the structure was
+meant to leave. Inductors of 1.2 nH (link) and 1.0 nH (the others around
+the 8 dB sections) took 0.47 dB off the chain's loss at ss_hot. Together
+these reach about 5.8 dB at ss_hot, with no margin, and need a new drawing
+of the port row and the CC. The cell before the change was therefore
+kept, with the sheets of the 4 and 2 dB sections before the change, and
+the crossing rows stay in signoff/pending with their figures. A drawing
+that meets insertion loss needs less metal on ports a and b (the spines
+down to the R1 rows) and a wider MS1 with a matching MOS capacitance at
+the ports.
