@@ -211,12 +211,17 @@ CENTRE_OPTIONS  ?= --primary tt,ss_cold,ss_hot,ff_hot,ff_cold --primary-match -1
 
 centre-baseline: netlist layout
 	mkdir -p $(CENTRE_SIGNOFF)
-	signoff sim signoff/atten.toml sparams --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 \
-	  -j $(CENTRE_JOBS) --out $(CENTRE_SIGNOFF)/corners > $(CENTRE_SIGNOFF)/corners.log 2>&1 || { cat $(CENTRE_SIGNOFF)/corners.log; exit 1; }
-	signoff sim signoff/crossings.toml sparams --corner ss_hot_plow,ff_cold_phigh,ff_hot_lowv --samples 0 \
-	  -j $(CENTRE_JOBS) --out $(CENTRE_SIGNOFF)/crossings > $(CENTRE_SIGNOFF)/crossings.log 2>&1 || { cat $(CENTRE_SIGNOFF)/crossings.log; exit 1; }
-	signoff sim signoff/records/crossings_more.toml sparams --corner $(RECORD_CORNERS) --samples 0 \
-	  -j $(CENTRE_JOBS) --out $(CENTRE_SIGNOFF)/crossings_more > $(CENTRE_SIGNOFF)/crossings_more.log 2>&1 || { cat $(CENTRE_SIGNOFF)/crossings_more.log; exit 1; }
+	for run in corners:signoff/atten.toml:tt,ss_cold,ss_hot,ff_hot,ff_cold \
+	    crossings:signoff/crossings.toml:ss_hot_plow,ff_cold_phigh,ff_hot_lowv \
+	    crossings_more:signoff/records/crossings_more.toml:$(RECORD_CORNERS); do \
+	  IFS=: read name config cases <<< "$$run"; \
+	  signoff sim $$config sparams --corner $$cases --samples 0 -j $(CENTRE_JOBS) \
+	    --out $(CENTRE_SIGNOFF)/$$name > $(CENTRE_SIGNOFF)/$$name.log 2>&1; \
+	  for case in $${cases//,/ }; do \
+	    grep -q "^sparams $$case: il_ref_db=" $(CENTRE_SIGNOFF)/$$name.log \
+	      || { cat $(CENTRE_SIGNOFF)/$$name.log; echo "no sparams figures at $$case"; exit 1; }; \
+	  done; \
+	done
 
 centre:
 	tclsh scripts/centre.tcl all --knobs $(CENTRE_KNOBS) --out build/centre --jobs $(CENTRE_JOBS) \
