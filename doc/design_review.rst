@@ -45,3 +45,20 @@ against it. The findings and their coverage are listed below.
 | D3  | Eighty 5 um fingers cost about 30 times the CPU of one device after extraction | high | MS1 and the stacks are drawn with 8 fingers of 50 and 80 um, strapped by two or three combs a terminal, which took the extraction from 3468 to about 735 resistors, and KLU factors the transients | CPU time of the extracted benches in the README; CI took 26 minutes |
 | D4  | Two copies in every deck and a tenth-ripple run in CI make four chain transients | high | One two-copy transient in CI; the tenth-ripple run and the tight run are make targets (sideband-tenth, sideband-tight) whose results are recorded | sideband_tran bench; doc/failures.rst section 7 |
 | D5  | The first drawn-core rows passed whatever was built | medium | The 8 dB step is locked to 7.6 to 8.4 dB, the driver level is taken 40 ns after each edge under the 16 dB bit's load, and the model is fitted over the band | rows section_function and driver_function in atten_core.toml; the model bench fits over 1 to 3 GHz and prints model_error_1ghz_db and model_error_3ghz_db beside model_error_db |
+
+3. Review of the built specification and of the accuracy plan
+=============================================================
+
+The landing with the drawn core was reviewed as netlists and runs (E1 to
+E5), and the plan for accuracy was reviewed against the built design (F3
+and F5). Each finding is listed below with what covers it.
+
+| #   | Failing case | Severity | Fix | Coverage |
+|-----|--------------|----------|-----|----------|
+| E1  | The crossings miss rms_error and added_phase (0.92 dB and 9.2 deg on the extracted core), because the switch share of the step and the lead through MS1 do not scale with the pads | high | Section errors split by term and by bit; structures that pair like with like tried on atten_8 alone (attempts 4 to 8) and drawn (attempt 9), which met the tracking but missed insertion loss and added phase in the chain, so the cell before the change stands | make section-terms, make chain-bits and make section-variants (doc/section_terms.rst, doc/failures.rst sections 16 to 20); crossings.toml in CI, with both rows in signoff/pending |
+| E2  | \|S22\| of -10.98 dB at ss_hot, from the 16 dB end | medium | An output inductor after the 16 dB bit, centred with the link over the five corners and seven crossings | row output_match at the five corners; the table of the README gives the worst |
+| E3  | Two extractions of one tree differ | medium | Every generated cell of atten_8 and atten_drv is named after its instance, so two builds write the same GDS; Magic's extresist still orders net pieces by pointer address | tests/layout/atten_repeat.test (the GDS case passes; the extraction case is a listed miss, and signoff/pending holds E3 as a tool row) |
+| E4  | Chain rows are of the mixed view, since the 0.5, 1, 2 and 4 dB sections are not drawn | medium | Waits on a section structure that meets the chain's loss (attempt 9) | signoff/pending row E4 |
+| E5  | Copies of the cell block, the tight sideband deck, the gnuplot templates and the R1 and R2 rows | low | One [[cell]] and [spice] block in signoff/chain.toml, included by every chain configuration and the section cases; one sideband_tran.sp with its tight settings as a parameter; one template proc; one unit_row proc | `duplicates --change`; DRC and LVS of atten_core |
+| F3  | A MIM bridge costs match | high | The section table carries \|S11\| and \|S22\| of atten_8 in both states, and make section-pair those of the 16 dB pair with its link; a bridge was tried (attempt 5) and not kept | make section-terms and make section-pair; atten_8 reaches -13.89 dB and the pair -11.27 dB, both in the reference state at 3 GHz, so the -16 dB aim stands in signoff/pending as F3 |
+| F5  | Centring one crossing against another doubles the other | medium | Every centring is judged at the five corners and the seven recorded crossings together | make centre (scripts/centre.tcl over the 12 cases) |

@@ -313,3 +313,44 @@ ff_cold_phigh, ff_hot_phigh) the 1 dB bit falls 0.27 to 0.36 dB short at
 3 GHz, and with them low it lies within 0.16 dB. They set rms_error at tt
 and ss_hot. At ff_cold_phigh and ff_hot_phigh they err by -0.27 and -0.30
 dB at 3 GHz, opposite in sign to the 16 dB bit.
+
+9. Match of the 16 dB pair
+==========================
+
+The 16 dB bit is two atten_8 joined by a 0.5 nH link. `make section-pair`
+runs that pair alone between 50 ohm ports at the 12 cases and gives the
+worst \|S11\| and \|S22\| from 1 to 3 GHz in each state (run
+"pair-5813afd", extracted atten_8). The figures are listed in the
+following table.
+
+| Case | S11 ref (dB) | S22 ref (dB) | S11 att (dB) | S22 att (dB) | Step at 3 GHz (dB) |
+|------|--------------|--------------|--------------|--------------|--------------------|
+| tt | -11.76 | -11.79 | -15.23 | -15.44 | 16.09 |
+| ss_cold | -11.36 | -11.38 | -14.27 | -14.45 | 16.60 |
+| ss_hot | -11.38 | -11.41 | -14.05 | -14.22 | 16.36 |
+| ff_hot | -12.29 | -12.32 | -15.78 | -16.02 | 15.68 |
+| ff_cold | -12.22 | -12.24 | -15.34 | -15.57 | 16.16 |
+| ss_hot_plow | -11.27 | -11.31 | -15.27 | -15.54 | 15.28 |
+| ff_cold_phigh | -12.25 | -12.27 | -14.69 | -14.85 | 17.04 |
+| ff_hot_lowv | -12.26 | -12.29 | -15.82 | -16.06 | 15.58 |
+| ss_cold_plow | -11.27 | -11.30 | -15.00 | -15.25 | 15.65 |
+| ff_hot_phigh | -12.34 | -12.37 | -14.52 | -14.67 | 16.69 |
+| ff_cold_lowv | -12.19 | -12.21 | -15.36 | -15.60 | 16.09 |
+| ss_hot_highv_plow | -11.28 | -11.31 | -15.21 | -15.48 | 15.46 |
+
+The reference state sets the pair's match, from the port capacitance of
+the two sections against their on resistance in series. In the chain the
+inductor before the 16 dB bit and the output inductor after it take most
+of that back, and atten_8 alone stays between -13.89 and -14.86 dB in
+both states (section 4 of run "terms-1c94606").
+
+10. Structures tried
+====================
+
+The structures that pair like with like in atten_8, and the drawn cell of
+the chosen one, are recorded as attempts 4 to 9 in doc/failures.rst
+(sections 16 to 20). The drawn cell cut the spread of the step over the
+12 cases from 0.81 to 0.26 dB and that of the added phase from 5.77 to
+2.04 degrees at 3 GHz, but its reference loss and phase offset put the
+chain over its insertion loss and added phase limits at the five corners,
+so the cell of section 4 stands.
