@@ -342,7 +342,7 @@ The reference state sets the pair's match, from the port capacitance of
 the two sections against their on resistance in series. In the chain the
 inductor before the 16 dB bit and the output inductor after it take most
 of that back, and atten_8 alone stays between -13.89 and -14.86 dB in
-both states (section 4 of run "terms-1c94606").
+both states (make section-terms CELL=8, run "terms-1c94606").
 
 10. Structures tried
 ====================
