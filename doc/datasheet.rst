@@ -37,13 +37,15 @@ sections, and the 16 dB bit is two 8 dB sections driven together. Each bit
 has a two-inverter driver (drv) under it, which turns its state pin into
 the complementary pair Vc and Vcn.
 
-    RFIN -+-[4 T]-L-[0.5 sh]-L-[1 sh]-L-[8 T]-L-[2 T]-L-[8 T]-L-[8 T]-+- RFOUT
-          Rdc  |        |         |        |       |      \       /        Rdc
+    RFIN -+-[4 T]-L-[0.5 sh]-L-[1 sh]-L-[8 T]-L-[2 T]-L-[8 T]-L-[8 T]-L-+- RFOUT
+          Rdc  |        |         |        |       |      \       /          Rdc
              drv(D3)  drv(D0)   drv(D1)  drv(D4) drv(D2)    drv(D5)
 
 Rdc is about 20 kohm from each port to VSS, which holds the RF path at 0 V
-when the ports are coupled through capacitors. The inductors (0.4 to
-0.6 nH) lie outside the drawn core.
+when the ports are coupled through capacitors. The last inductor, after
+the 16 dB bit, tunes out the port capacitance of the 16 dB end and holds
+the output match. The inductors (0.4 to 0.6 nH) lie outside the drawn
+core.
 
 3. Pins
 =======

@@ -125,7 +125,9 @@ own and runs in CI and in the sideband targets below. On 8 cores it took
 The test command builds the netlists from the schematics, the layouts
 from their scripts and the Verilog-A modules, runs the tests (tests/run_tests.tcl, whose last line
 is "N passed, N failed") and then `signoff run` on signoff/atten.toml,
-signoff/atten_core.toml and signoff/crossings.toml, and prints
+signoff/atten_core.toml and signoff/crossings.toml side by side (atten
+on 4 cores, the other two on 2 each, since the sideband transient holds
+one core for most of the run), prints their logs in that order and then
 signoff/pending:
 
     make ci
@@ -190,14 +192,20 @@ across MS1 and 107 to 137 fF across each half of its stack, so its Cc is
 At the crossings the chain misses rms_error and added_phase. The step of
 a switched T section follows the switch on resistance, which does not
 scale with the passives, and the lag of Cc scales with R1 times Cc while
-the lead it cancels does not. Three recorded attempts (re-centring over
-every corner, a narrower stack, a wider stack and switch) showed the trade
-of on resistance against off capacitance in nfet_01v8, so both rows stand
-in signoff/pending with their figures. doc/section_terms.rst splits these
-errors: at every crossing the 16 dB bit sets both rows, and in atten_8 the
-shunt arm's resistance, the reference state's loss and the lead across MS1
+the lead it cancels does not. doc/section_terms.rst splits these errors:
+at every crossing the 16 dB bit sets both rows, and in atten_8 the shunt
+arm's resistance, the reference state's loss and the lead across MS1
 against the lag of R1 times Cc each give about a third of the phase error
 at 3 GHz, while the shunt arm gives most of the step error at 1 GHz.
+Nine recorded attempts (doc/failures.rst sections 9, 12 and 16 to 20)
+tried sizes and then structures. Balanced always-on series switches in
+the R1 arms and a switched MOS capacitance at each port made atten_8's
+errors track the process (step spread 0.26 dB and phase spread 2.04 deg
+over the 12 cases when drawn, against 0.81 dB and 5.77 deg), but the drawn
+cell added 0.6 dB of reference loss and 5.7 deg of phase offset, which put
+the chain at 6.81 dB of insertion loss and 18 deg of added phase at the
+five corners. The cell before the change therefore stands, and both
+crossing rows stay in signoff/pending with their figures.
 
 The Verilog-A model in model/ has one module for each section type (a pi of
 R, L and C whose elements switch with the state pin) and one for the
