@@ -498,3 +498,30 @@ the crossing rows stay in signoff/pending with their figures. A drawing
 that meets insertion loss needs less metal on ports a and b (the spines
 down to the R1 rows) and a wider MS1 with a matching MOS capacitance at
 the ports.
+
+21. Attempt 10, centring over the 12 cases
+==========================================
+
+With the cell before the change and the output inductor, every pad, Cc
+and inductor of the chain (16 knobs of scripts/centre.knobs) was centred
+on the linear model over the five corners and the seven crossings
+together, every knob within five steps of its value (`make
+centre-baseline` and `make centre`, run "centre-5813afd", extracted
+atten_8). The verify runs on the full grid gave the following figures.
+
+| Case | RMS error before (dB) | RMS error centred (dB) | Added phase before (deg) | Added phase centred (deg) |
+|------|-----------------------|------------------------|--------------------------|---------------------------|
+| ff_cold_phigh | 0.940 | 0.845 | 8.89 | 8.48 |
+| ss_hot_plow | 0.757 | 0.845 | 8.28 | 8.40 |
+| ss_hot_highv_plow | 0.545 | 0.635 | 7.50 | 7.66 |
+| ff_hot_phigh | 0.518 | 0.463 | 6.55 | 6.34 |
+| tt | 0.138 | 0.218 | 1.47 | 1.38 |
+| ss_hot | 0.283 | 0.407 | 2.05 | 1.78 |
+| ss_cold | 0.493 | 0.431 | 4.04 | 3.62 |
+
+The search balances the two locked crossings at about 0.845 dB and
+8.4 degrees, which it reaches by moving error from ff_cold_phigh to
+ss_hot_plow and from the crossings to tt and ss_hot. Neither row comes
+within its limit (0.6 dB and 6 degrees), as the terms of section 16 lead
+one to expect from pads alone, so the centred values were not applied and
+the sheets keep the margins they have at the five corners.
