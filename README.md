@@ -185,7 +185,10 @@ three crossings, with the five corners held first (doc/failures.rst
 sections 9 and 12). scripts/centre.tcl (make centre) builds that model from
 copies of signoff's sparams run folders, with its knobs (the instance
 parameters that it varies) read from a file, and judges every case with
-the figures of scripts/sparams_post.tcl. The drawn atten_8 carries about 67 fF of wiring
+the figures of scripts/sparams_post.tcl. A centring over all twelve cases
+together (doc/failures.rst section 21) balanced the two locked crossings at
+0.845 dB and 8.4 deg without meeting either row, at the cost of margin at
+tt and ss_hot, and was not applied. The drawn atten_8 carries about 67 fF of wiring
 across MS1 and 107 to 137 fF across each half of its stack, so its Cc is
 18.26 um square.
 
