@@ -6,9 +6,10 @@ SHELL   := bash
 CONFIGS := signoff/atten.toml signoff/atten_core.toml signoff/crossings.toml
 
 # Cores of each configuration in make signoff, which runs them together
-# The sideband transient of atten takes one core for most of the run, so
-# the other two configurations run beside it.
-JOBS_atten      := 4
+# atten takes every core, since its faults wait for the sideband
+# transient and then run in parallel; the other two finish beside it in
+# its first minutes.
+JOBS_atten      := 8
 JOBS_atten_core := 2
 JOBS_crossings  := 2
 TYPICAL_BENCHES := states sparams p1db sideband iq settle

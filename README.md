@@ -126,9 +126,8 @@ The test command builds the netlists from the schematics, the layouts
 from their scripts and the Verilog-A modules, runs the tests (tests/run_tests.tcl, whose last line
 is "N passed, N failed") and then `signoff run` on signoff/atten.toml,
 signoff/atten_core.toml and signoff/crossings.toml side by side (atten
-on 4 cores, the other two on 2 each, since the sideband transient holds
-one core for most of the run), prints their logs in that order and then
-signoff/pending:
+on every core, the other two on 2 each, which finish in atten's first
+minutes), prints their logs in that order and then signoff/pending:
 
     make ci
 
