@@ -46,71 +46,75 @@ The pins are listed in the following table.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` in a fresh clone of
-commit 27e0095 on 2026-12-23 (run "ci-27e0095"), with shared/ beside it
+commit 3501429 on 2026-12-23 (run "ci-3501429"), with shared/ beside it
 and an empty HOME. It exited 0 with atten and atten_core signed off
 (SIGNOFF PASS) and crossings at SIGNOFF OPEN. atten_8 and atten_drv are
 simulated from their extraction (atten_8 with wire resistance), and the
 other sections and the inductors from the schematic, so every chain
-figure below is of that mixed view, named "extracted core". The worst
-value over the corners that the row covers is given with its corner.
+figure below is of that mixed view, named "extracted core" (signoff's
+table says "on the schematic" for it, because not every cell is drawn).
+The worst value over the corners that the row covers is given with its
+corner.
 
 | Configuration | Row | Limit | Worst | Corner | View | Status |
 |---------------|-----|-------|-------|--------|------|--------|
-| atten | function_tt, smallest step at 2 GHz | >= 0.1 dB | 0.371 dB | tt | extracted core | met |
-| atten | function, smallest step at 2 GHz | >= 0.1 dB | 0.317 dB | ss_hot | extracted core | met |
-| atten | insertion_loss, reference state | <= 6.0 dB | 3.79 dB | ss_hot | extracted core | met |
-| atten | rms_error, 63 states, 1 to 3 GHz | <= 0.6 dB | 0.485 dB | ss_cold | extracted core | met |
-| atten | rms_error_mismatch, 10 samples | <= 0.6 dB | 0.163 dB | tt sample 9 | extracted core | met |
-| atten | added_phase | <= 6.0 deg | 4.73 deg | ss_cold | extracted core | met |
-| atten | input_match, worst \|S11\| | < -10 dB | -11.74 dB | ff_cold | extracted core | met |
-| atten | output_match, worst \|S22\| | < -10 dB | -10.98 dB | ss_hot | extracted core | met |
-| atten | input_p1db, reference state, 2 GHz | >= +5 dBm | +20.56 dBm | ss_cold | extracted core | met |
-| atten | input_p1db_stretch | >= +8 dBm | +20.56 dBm | ss_cold | extracted core | stretch, met |
-| atten | supply_sideband, S21 estimate | <= -50 dBc | -75.97 dBc | ss_hot | extracted core | met |
-| atten | supply_sideband_transient | <= 3 dB | 0.16 dB | tt | extracted core | met, floor -117.1 dBc |
+| atten | function_tt, smallest step at 2 GHz | >= 0.1 dB | 0.387 dB | tt | extracted core | met |
+| atten | function, smallest step at 2 GHz | >= 0.1 dB | 0.333 dB | ss_hot | extracted core | met |
+| atten | insertion_loss, reference state | <= 6.0 dB | 3.71 dB | ss_hot | extracted core | met |
+| atten | rms_error, 63 states, 1 to 3 GHz | <= 0.6 dB | 0.493 dB | ss_cold | extracted core | met |
+| atten | rms_error_mismatch, 10 samples | <= 0.6 dB | 0.146 dB | tt sample 9 | extracted core | met |
+| atten | added_phase | <= 6.0 deg | 4.13 deg | ss_cold | extracted core | met |
+| atten | input_match, worst \|S11\| | < -10 dB | -12.97 dB | ff_cold | extracted core | met |
+| atten | output_match, worst \|S22\| | < -10 dB | -13.46 dB | ss_hot | extracted core | met, under -12 dB at every corner |
+| atten | input_p1db, reference state, 2 GHz | >= +5 dBm | +20.30 dBm | ff_hot | extracted core | met |
+| atten | input_p1db_stretch | >= +8 dBm | +20.30 dBm | ff_hot | extracted core | stretch, met |
+| atten | supply_sideband, S21 estimate | <= -50 dBc | -76.32 dBc | ss_hot | extracted core | met |
+| atten | supply_sideband_transient | <= 3 dB | 0.19 dB | tt | extracted core | met |
 | atten | quiescent_current | <= 1 uA | 0.0026 uA | tt | extracted core | met |
 | atten | settling_stretch | <= 40 ns | 35.5 ns | ss_cold | extracted core | stretch, met |
-| atten | model_agreement, 64 states at 2 GHz | <= 0.2 dB | 0.0285 dB | ss_hot | model against extracted core | met; 0.0302 dB at 1 GHz and 0.0397 dB at 3 GHz, 0.249 deg |
-| atten_core | section_function, atten_8 step at 2 GHz | 7.6 to 8.4 dB | 7.89 to 8.14 dB | ff_hot, ff_cold | extracted | met |
+| atten | model_agreement, 64 states at 2 GHz | <= 0.2 dB | 0.0302 dB | ff_hot | model against extracted core | met |
+| atten_core | section_function, atten_8 step at 2 GHz | 7.6 to 8.4 dB | 7.90 to 8.14 dB | ff_hot, ff_cold | extracted | met |
 | atten_core | driver_function, rail error 40 ns after each edge | <= 10 % | 7.97 % | ss_cold | extracted | met |
-| crossings | function | >= 0.1 dB | 0.353 dB | ff_cold_phigh | extracted core | met |
-| crossings | insertion_loss | <= 6.0 dB | 3.76 dB | ss_hot_plow | extracted core | met |
-| crossings | rms_error | <= 0.6 dB | 0.920 dB | ff_cold_phigh | extracted core | pending, 0.827 dB at ss_hot_plow |
-| crossings | added_phase | <= 6.0 deg | 9.24 deg | ff_cold_phigh | extracted core | pending, 8.04 deg at ss_hot_plow |
-| crossings | input_match | < -10 dB | -12.54 dB | ff_cold_phigh | extracted core | met |
-| crossings | output_match | < -10 dB | -11.82 dB | ss_hot_plow | extracted core | met |
+| crossings | function | >= 0.1 dB | 0.369 dB | ff_cold_phigh | extracted core | met |
+| crossings | insertion_loss | <= 6.0 dB | 3.67 dB | ss_hot_plow | extracted core | met |
+| crossings | rms_error | <= 0.6 dB | 0.940 dB | ff_cold_phigh | extracted core | pending, 0.757 dB at ss_hot_plow |
+| crossings | added_phase | <= 6.0 deg | 8.89 deg | ff_cold_phigh | extracted core | pending, 8.28 deg at ss_hot_plow |
+| crossings | input_match | < -10 dB | -13.57 dB | ss_hot_plow | extracted core | met |
+| crossings | output_match | < -10 dB | -15.25 dB | ss_hot_plow | extracted core | met |
 
-The measurement and model tests gave 249 passed, 0 failed. The planted
-faults were all caught: the 4 dB section's Cc entered ten times too wide
-fails added_phase (18.1 deg), the 2 dB driver with swapped outputs fails
-function (-3.60 dB) and, since the model does not share the slip,
-model_agreement (2.13 dB), and atten_8's layout script without its MIM
-fails LVS. What is open, and why, is listed in signoff/pending. The
-datasheet is doc/datasheet.rst.
+The measurement and model tests gave 357 passed, 0 failed, with one listed
+miss (the repeated extraction of atten_8, signoff/pending row E3). The
+planted faults were all caught: the 4 dB section's Cc entered ten times
+too wide fails added_phase, the 2 dB driver with swapped outputs fails
+function and, since the model does not share the slip, model_agreement,
+and atten_8's layout script without its MIM fails LVS. What is open, and
+why, is listed in signoff/pending. The datasheet is doc/datasheet.rst.
 
-The whole run took 29 minutes (1717 s) on 8 cores. The wall time of one
-run of each bench on the extracted core, the longest over its corners in
+The whole run took 34 minutes (2047 s) on 8 cores, over the 30 minutes
+that CI is held to (signoff/pending row F2). atten's benches take 1556 s,
+bound by the sideband transient, and its faults another 343 s after it.
+The wall time of one run of each bench, the longest over its corners in
 that CI run (one thread each, with the other runs in parallel), is given
 in the following table.
 
 | Bench | Runs in CI | Time of one run |
 |-------|------------|-----------------|
-| states | 5 corners, and 5 more for a fault | 39 s |
-| sparams | 5 corners and 10 mismatch samples, and 5 more for a fault | 42 s |
-| p1db | 5 corners | 130 s |
-| sideband | 5 corners | 5 s |
-| sideband_tran | tt | 1118 s |
-| iq | tt | 15 s |
-| settle | 5 corners | 108 s |
-| model | 5 corners, and 5 more for a fault | 108 s (sections, fit, transistor chain and model chain) |
-| section (atten_core) | 5 corners | 1 s, after the extraction of about 21 s |
-| driver (atten_core) | 5 corners | 16 s |
-| states and sparams (crossings) | 3 corners each | 44 s at the most |
+| states | 5 corners, and 5 more for a fault | 97 s |
+| sparams | 5 corners and 10 mismatch samples, and 5 more for a fault | 104 s |
+| p1db | 5 corners | 169 s |
+| sideband | 5 corners | 7 s |
+| sideband_tran | tt | 1356 s |
+| iq | tt | 45 s |
+| settle | 5 corners | 154 s |
+| model | 5 corners, and 5 more for a fault | 150 s (sections, fit, transistor chain and model chain) |
+| section (atten_core) | 5 corners | 1 s, after the extraction |
+| driver (atten_core) | 5 corners | 31 s |
+| states and sparams (crossings) | 3 corners each | 122 s at the most |
 
-The sideband transient takes most of the run. It uses the sparse solver,
-at about twice KLU's time (585 s in an earlier run on KLU), because KLU
-leaves noise of the size of the S21 differences in the estimate
-(doc/failures.rst section 13).
+The sideband transient takes most of the run, and atten's faults start
+only once it has finished. It uses the sparse solver, at about twice KLU's
+time, because KLU leaves noise of the size of the S21 differences in the
+estimate (doc/failures.rst section 13).
 
 ## 3. Use
 
@@ -199,7 +203,7 @@ at every crossing the 16 dB bit sets both rows, and in atten_8 the shunt
 arm's resistance, the reference state's loss and the lead across MS1
 against the lag of R1 times Cc each give about a third of the phase error
 at 3 GHz, while the shunt arm gives most of the step error at 1 GHz.
-Nine recorded attempts (doc/failures.rst sections 9, 12 and 16 to 20)
+Ten recorded attempts (doc/failures.rst sections 9, 12 and 16 to 21)
 tried sizes and then structures. Balanced always-on series switches in
 the R1 arms and a switched MOS capacitance at each port made atten_8's
 errors track the process (step spread 0.26 dB and phase spread 2.04 deg
