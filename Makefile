@@ -181,23 +181,29 @@ comma := ,
 CHAIN_OUT := build/records/chain_bits
 CHAIN_RUNS := corners:signoff/atten.toml:tt,ss_cold,ss_hot,ff_hot,ff_cold \
   crossings:signoff/crossings.toml:ss_hot_plow,ff_cold_phigh,ff_hot_lowv \
-  more:signoff/records/crossings_more.toml:$(RECORD_CORNERS)
+  crossings_more:signoff/records/crossings_more.toml:$(RECORD_CORNERS)
+
+# sparams of every CHAIN_RUNS entry into OUT/NAME on JOBS cores
+# signoff sim exits 1 when a row misses, as the crossings do, so every case
+# is checked for its printed figures instead.
+define sparams_runs
+for run in $(CHAIN_RUNS); do \
+	  IFS=: read name config cases <<< "$$run"; \
+	  signoff sim $$config sparams --corner $$cases --samples 0 -j $(2) --out $(1)/$$name \
+	    > $(1)/$$name.log 2>&1; \
+	  for case in $${cases//,/ }; do \
+	    grep -q "^sparams $$case: il_ref_db=" $(1)/$$name.log \
+	      || { cat $(1)/$$name.log; echo "no sparams figures at $$case"; exit 1; }; \
+	  done; \
+	done
+endef
+
 CHAIN_CASES := $(foreach run,$(CHAIN_RUNS),$(foreach case,$(subst $(comma), ,$(word 3,$(subst :, ,$(run)))),\
   --case $(case)=$(CHAIN_OUT)/$(word 1,$(subst :, ,$(run)))/spec/sparams/$(case)/sparams.raw))
 
-# signoff sim exits 1 when a row misses, as the crossings do, so every case
-# is checked for its printed figures instead.
 chain-bits: netlist layout
 	mkdir -p $(CHAIN_OUT)
-	for run in $(CHAIN_RUNS); do \
-	  IFS=: read name config cases <<< "$$run"; \
-	  signoff sim $$config sparams --corner $$cases --samples 0 -j 2 --out $(CHAIN_OUT)/$$name \
-	    > $(CHAIN_OUT)/$$name.log 2>&1; \
-	  for case in $${cases//,/ }; do \
-	    grep -q "^sparams $$case: il_ref_db=" $(CHAIN_OUT)/$$name.log \
-	      || { cat $(CHAIN_OUT)/$$name.log; echo "no sparams figures at $$case"; exit 1; }; \
-	  done; \
-	done
+	$(call sparams_runs,$(CHAIN_OUT),2)
 	tclsh scripts/bit_split.tcl $(CHAIN_CASES) --csv $(CHAIN_OUT).csv > $(CHAIN_OUT).md
 	cat $(CHAIN_OUT).md
 # Centring of the pads and inductors from a linear model over many cases
@@ -212,17 +218,7 @@ CENTRE_OPTIONS  ?= --primary tt,ss_cold,ss_hot,ff_hot,ff_cold --primary-match -1
 
 centre-baseline: netlist layout
 	mkdir -p $(CENTRE_SIGNOFF)
-	for run in corners:signoff/atten.toml:tt,ss_cold,ss_hot,ff_hot,ff_cold \
-	    crossings:signoff/crossings.toml:ss_hot_plow,ff_cold_phigh,ff_hot_lowv \
-	    crossings_more:signoff/records/crossings_more.toml:$(RECORD_CORNERS); do \
-	  IFS=: read name config cases <<< "$$run"; \
-	  signoff sim $$config sparams --corner $$cases --samples 0 -j $(CENTRE_JOBS) \
-	    --out $(CENTRE_SIGNOFF)/$$name > $(CENTRE_SIGNOFF)/$$name.log 2>&1; \
-	  for case in $${cases//,/ }; do \
-	    grep -q "^sparams $$case: il_ref_db=" $(CENTRE_SIGNOFF)/$$name.log \
-	      || { cat $(CENTRE_SIGNOFF)/$$name.log; echo "no sparams figures at $$case"; exit 1; }; \
-	  done; \
-	done
+	$(call sparams_runs,$(CENTRE_SIGNOFF),$(CENTRE_JOBS))
 
 centre:
 	tclsh scripts/centre.tcl all --knobs $(CENTRE_KNOBS) --out build/centre --jobs $(CENTRE_JOBS) \
