@@ -20,7 +20,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots section-terms section-wiring section-variants section-pair chain-bits centre-baseline centre clean
+.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots section-terms section-wiring section-pair chain-bits centre-baseline centre clean
 
 all: netlist layout model
 
@@ -157,12 +157,6 @@ section-pair: netlist layout
 	    || { cat build/records/pair_$(PAIR_VIEW).log; echo "no pair figures at $$case"; exit 1; }; \
 	done
 	grep "^terms_16 " build/records/pair_$(PAIR_VIEW).log
-
-# Structure variants of atten_8 on the schematic terms runs, with the drawn
-# wiring of the cell before the change as lumped parts
-section-variants:
-	$(MAKE) section-terms CELL=8 VIEW=schematic > /dev/null
-	python3 scripts/section_variants.py | tee build/records/section_variants.md
 
 section-wiring: netlist layout
 	mkdir -p build/records

@@ -5,7 +5,6 @@ driver: control driver under the 16 dB bit's load, rail error
 
 .include ../spice/atten_ind.spice
 .include ../spice/atten_wire.spice
-.include ../spice/atten_8_wells.spice
 .include ../spice/atten_16.spice
 
 .param vdd=1.8

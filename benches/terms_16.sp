@@ -4,7 +4,6 @@ terms_16: the 16 dB pair with its link, match of both states at 1 to 3 GHz
 * ==========================================================================
 
 .include ../spice/atten_ind.spice
-.include ../spice/atten_8_wells.spice
 .include ../spice/atten_16.spice
 
 .param vdd=1.8

@@ -297,10 +297,12 @@ follows the lead through MS1's off capacitance against the lag of R1 times
 CC, a MOS capacitance against a MIM and a poly resistor. The attempts
 below change what each error is made of, on atten_8 alone.
 
-Each attempt was run with `make section-variants` (run "variants-ca44588",
-schematic with the wiring of the drawn cell before the change added as
-lumped parts, 1.9 ohm in series with MS1, 66.7 fF across it and 3.10 ohm
-in the shunt arm) at the five corners and seven crossings. The variants
+Each attempt was run at the five corners and seven crossings (run
+"variants-ca44588", schematic with the wiring of the drawn cell before the
+change added as lumped parts, 1.9 ohm in series with MS1, 66.7 fF across
+it and 3.10 ohm in the shunt arm). The netlist writer of those runs was
+removed once attempt 8 became the sheet xschem/atten_8t.sch, and the other
+variants stand only as this record. The variants
 keep the sizes they were tried with and are not re-centred, so their
 spreads (largest minus smallest over the 12 cases) compare and their
 centre values do not.

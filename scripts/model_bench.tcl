@@ -3,10 +3,11 @@
 # ==============================================================================
 #
 # signoff runs this once for each corner (command bench "model"). Every
-# simulation is its own: the sections alone (benches/model_sections.sp),
-# the transistor chain (benches/sparams.sp) and, with the elements fitted
-# from the first, the Verilog-A chain (benches/model_chain.sp). It exits
-# non-zero when a simulation or a fit fails.
+# simulation is its own: the sections alone (benches/model_sections.sp and
+# benches/model_sections_16.sp), the transistor chain (benches/sparams.sp)
+# and, with the elements fitted from the first, the Verilog-A chain
+# (benches/model_chain.sp). It exits non-zero when a simulation or a fit
+# fails.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib raw.tcl]
@@ -15,15 +16,15 @@ source [file join $here lib model.tcl]
 source [file join $here lib decks.tcl]
 
 namespace eval bench {
-    # Section, its ports in benches/model_sections.sp
-    variable sections {
-        atten_0p5 {1}
-        atten_1   {2}
-        atten_2   {3 4}
-        atten_4   {5 6}
-        atten_8   {7 8}
+    # Deck, its sections with their ports, and the port of the DC return
+    variable decks {
+        model_sections {
+            {atten_0p5 {1} atten_1 {2} atten_2 {3 4} atten_4 {5 6} atten_8 {7 8}} 9
+        }
+        model_sections_16 {
+            {atten_8t {1 2}} ""
+        }
     }
-    variable return_port 9
 
     # A fit that misses its own section's simulation by more than this, in
     # the 50 ohm fixture, has failed: the lumped form does not hold it.
@@ -37,11 +38,10 @@ namespace eval bench {
 #  Section fits
 # ------------------------------------------------------------------------------
 
-# Fits of every section in both states, {fits return errors}. errors holds
-# {section state dB degrees} of each fit against its simulation.
-proc bench::fit_sections {raw} {
-    variable sections
-    variable return_port
+# Fits of the sections of one deck in both states, {fits return errors}.
+# errors holds {section state dB degrees} of each fit against its
+# simulation. return is empty where return_port is.
+proc bench::fit_sections {raw sections return_port} {
     set plots [raw::load $raw]
     set by_state [dict create]
     foreach plot $plots {
@@ -81,7 +81,7 @@ proc bench::fit_sections {raw} {
             dict set fits $name $state $elements
             lappend errors [list $name $state {*}[model::s21_error $fitted $simulated]]
         }
-        if {$port_return eq ""} {
+        if {$return_port ne "" && $port_return eq ""} {
             set admittances [lmap s [raw::complex $plot s_${return_port}_$return_port] {
                 model::shunt_y $s
             }]
@@ -132,11 +132,27 @@ proc bench::main {arguments} {
     decks::check_modules
 
     # Sections, both states
-    decks::run benches/model_sections.sp $run model_sections \
-        -header [dict get $env header] -netlist [dict get $env netlist]
-    lassign [bench::fit_sections [file join $run model_sections.raw]] fits port_return errors
+    variable decks
+    set fits [dict create]
+    set errors {}
+    set port_return ""
+    dict for {deck entry} $decks {
+        lassign $entry sections return_port
+        decks::run benches/$deck.sp $run $deck \
+            -header [dict get $env header] -netlist [dict get $env netlist]
+        lassign [bench::fit_sections [file join $run $deck.raw] $sections $return_port] \
+            deck_fits deck_return deck_errors
+        set fits [dict merge $fits $deck_fits]
+        lappend errors {*}$deck_errors
+        if {$deck_return ne ""} {
+            set port_return $deck_return
+        }
+    }
+    if {$port_return eq ""} {
+        error "no deck gave the port return's fit"
+    }
     decks::write [file join $run model_params.spice] [model::cards $fits $port_return \
-        "corner [dict get $env corner], fitted from benches/model_sections.sp over 1 to 3 GHz"]
+        "corner [dict get $env corner], fitted from benches/model_sections.sp and model_sections_16.sp over 1 to 3 GHz"]
     set channel [open [file join $run model_fit.csv] w]
     puts $channel "section,state,fit_error_db,fit_error_deg"
     set worst_fit {"" "" 0.0 0.0}

@@ -1,7 +1,7 @@
 * ==========================================================================
 * atten_model.spice   Verilog-A model of the chain
 * ==========================================================================
-* The cards atten_0p5_fit to atten_8_fit and the parameters g_return and
+* The cards atten_0p5_fit to atten_8t_fit and the parameters g_return and
 * c_return come from the model bench's fit at the corner, included first.
 * The state pins drive the sections directly, because each section's fit
 * already holds its driver's load on the gates.
@@ -29,10 +29,10 @@ Nbit2    n10  n11 d2 vss   atten_2_fit
 Xwire5   n11  n12 vss      atten_wire
 Nind5    n12  n14          atten_ind_0p6n
 
-* 16 dB bit: two 8 dB sections and their link
-Nbit16a  n14  m1  d5 vss   atten_8_fit
+* 16 dB bit: two tracking 8 dB sections and their link
+Nbit16a  n14  m1  d5 vss   atten_8t_fit
 Nlink    m1   m2           atten_ind_0p5n
-Nbit16b  m2   n15 d5 vss   atten_8_fit
+Nbit16b  m2   n15 d5 vss   atten_8t_fit
 
 * Output inductor
 Nind6    n15  rfout        atten_ind_0p6n

@@ -296,7 +296,8 @@ test model-chain-no-point {a chain output without a compared frequency fails} -b
 } -returnCodes error -match glob -result {*: no point at 4.0 GHz in the frequency list}
 
 test model-sections-wrong {a section output that lacks its vectors fails} -body {
-    bench::fit_sections [rawgen::write [support::path sections.raw] [chain_plots {0 1}]]
+    bench::fit_sections [rawgen::write [support::path sections.raw] [chain_plots {0 1}]] \
+        {atten_2 {3 4}} 9
 } -returnCodes error -match glob -result {*vector 'bit' not found*}
 
 test model-ngspice-error {an ngspice run that reports an error fails} -body {

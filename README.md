@@ -150,7 +150,6 @@ doc/section_terms.rst.
 | make datasheet-plots RUN=NAME | the datasheet curves in doc/ from the sparams runs of a signoff run (SPARAMS, default build/signoff/atten/spec/sparams) and the model record |
 | make section-terms CELL=8 | atten_8 alone at the five corners and seven crossings, its step and added phase split into their terms (CELL 4 or 2, VIEW=schematic for the schematic) |
 | make section-wiring | the fixed shunt-arm resistance and bridge capacitance of the extracted atten_8 that section-terms uses |
-| make section-variants | the structure variants of atten_8 (attempts 4 to 8 of doc/failures.rst section 16) at the 12 cases, on the schematic with the drawn wiring of the cell before the change as lumped parts |
 | make section-pair | the 16 dB pair with its link at the 12 cases, worst \|S11\| and \|S22\| of both states from 1 to 3 GHz (PAIR_VIEW=schematic for the schematic) |
 | make chain-bits | sparams of the chain at the same 12 cases and its error split by bit |
 | make centre-baseline | sparams at the five corners and the seven crossings into build/centre/signoff, the run folders of make centre |
