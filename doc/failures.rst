@@ -286,8 +286,7 @@ the susceptance that is seen. The search now runs to ten times |Y|/w with
 0.008 dB over the five corners.
 
 16. Section errors that track the process
-==================================
-
+=========================================
 
 The split of doc/section_terms.rst (run "terms-aefd2f6", extracted) showed
 that the crossing rows are set by the 16 dB and 8 dB bits, and that in
@@ -351,7 +350,6 @@ a match near -12.5 dB at 3 GHz (ss_hot, attenuating state), short of the
 at tt (p1db bench, schematic), the S21 estimate of the supply sideband
 -62.5 dBc at tt and the settling 15.5 ns at tt (schematic). This structure
 was drawn and tried in the chain (attempt 9, section 20).
-=======
 17. Balance switches in the 4 dB and 2 dB sections
 ==================================================
 

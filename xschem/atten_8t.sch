@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 370 -700 0 1 {name=l8 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} -320 -740 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -740 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -1000 0 0 {name=MS1
-W=160
+W=208
 L=0.15
 nf=4
 mult=1
@@ -211,14 +211,14 @@ C {devices/lab_wire.sym} 200 -1000 0 0 {name=l17 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 140 -880 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -140 -290 0 0 {name=R2[2:0]
 W=5.73
-L=1.4
+L=1.08
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -290 0 0 {name=CC
 model=cap_mim_m3_1
-W=4.35
-L=4.35
+W=2.0
+L=2.0
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -290 0 0 {name=l20 sig_type=std_logic lab=vss}
@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 1800 -650 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1760 -600 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1800 -500 0 0 {name=l39 sig_type=std_logic lab=dnw}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -1000 0 0 {name=MS3A
-W=150
+W=165
 L=0.15
 nf=2
 mult=1
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 2400 -1050 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2400 -950 0 1 {name=l105 sig_type=std_logic lab=g3a}
 C {devices/lab_pin.sym} 2340 -1000 0 0 {name=l106 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -700 0 0 {name=MS3B
-W=150
+W=165
 L=0.15
 nf=2
 mult=1
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 2850 -900 0 1 {name=l114 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 2850 -800 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2790 -850 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 -1000 0 0 {name=MCA
-W=525
+W=375
 L=0.15
 nf=8
 mult=1
@@ -424,7 +424,7 @@ C {devices/lab_pin.sym} 3550 -900 0 1 {name=l131 sig_type=std_logic lab=bpa}
 C {devices/lab_pin.sym} 3550 -800 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3490 -850 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -1000 0 0 {name=MCB
-W=525
+W=375
 L=0.15
 nf=8
 mult=1
