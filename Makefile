@@ -123,10 +123,11 @@ datasheet-plots:
 	  --sweep build/records/model_sweep/model_sweep.csv --run $(RUN) --out doc
 
 # Terms of a switched T section alone at the five corners and seven
-# crossings: CELL is 8, 4 or 2, VIEW extracted (atten_8 only) or schematic
+# crossings: CELL is 8, 8t, 4 or 2, VIEW extracted (atten_8 and atten_8t
+# only) or schematic
 TERMS_CASES := tt,ss_cold,ss_hot,ff_hot,ff_cold,ss_hot_plow,ff_cold_phigh,ff_hot_lowv,$(RECORD_CORNERS)
 CELL ?= 8
-VIEW ?= $(if $(filter 8,$(CELL)),extracted,schematic)
+VIEW ?= $(if $(filter 8 8t,$(CELL)),extracted,schematic)
 TERMS_OUT = build/records/terms_$(CELL)_$(VIEW)
 
 # Fixed wiring of the extracted atten_8 from make section-wiring: shunt arm
@@ -134,14 +135,29 @@ TERMS_OUT = build/records/terms_$(CELL)_$(VIEW)
 WIRE_OHM := 3.10
 WIRE_FF  := 66.7
 
+# The wiring of atten_8t changes with each drawing, so it is read from the
+# record of make section-wiring CELL=8t, which must be newer than its layout
+# and netlist.
+WIRING_8t := build/records/wiring_8t.txt
+
+TERMS_OPTIONS_8_extracted  := --wire-ohm $(WIRE_OHM) --wire-ff $(WIRE_FF)
+TERMS_OPTIONS_8t_extracted := --section tracking --wiring $(WIRING_8t)
+TERMS_OPTIONS_8t_schematic := --section tracking
+
 section-terms: netlist layout
-	@case "$(CELL)-$(VIEW)" in 8-extracted|[248]-schematic) ;; \
-	  *) echo "CELL is 8, 4 or 2, and VIEW is extracted (CELL 8 only) or schematic"; exit 1 ;; esac
+	@case "$(CELL)-$(VIEW)" in 8-extracted|8t-extracted|[248]-schematic|8t-schematic) ;; \
+	  *) echo "CELL is 8, 8t, 4 or 2, and VIEW is extracted (CELL 8 and 8t only) or schematic"; exit 1 ;; esac
+	@if test "$(CELL)-$(VIEW)" = 8t-extracted; then \
+	  test -f $(WIRING_8t) || { echo "no $(WIRING_8t): run make section-wiring CELL=8t first"; exit 1; }; \
+	  for source in build/layout/atten_8t.gds build/xschem/atten_8t.spice; do \
+	    test $(WIRING_8t) -nt $$source \
+	      || { echo "$(WIRING_8t) is older than $$source: run make section-wiring CELL=8t again"; exit 1; }; \
+	  done; \
+	fi
 	mkdir -p build/records
 	signoff sim signoff/records/section_cases.toml terms_$(CELL) --corner $(TERMS_CASES) --samples 0 -j 2 \
 	  $(if $(filter schematic,$(VIEW)),--schematic) --out $(TERMS_OUT) > $(TERMS_OUT).log 2>&1 || { cat $(TERMS_OUT).log; exit 1; }
-	tclsh scripts/section_terms.tcl $(TERMS_OUT)/spec/terms_$(CELL) \
-	  $(if $(filter extracted,$(VIEW)),--wire-ohm $(WIRE_OHM) --wire-ff $(WIRE_FF)) \
+	tclsh scripts/section_terms.tcl $(TERMS_OUT)/spec/terms_$(CELL) $(TERMS_OPTIONS_$(CELL)_$(VIEW)) \
 	  --csv $(TERMS_OUT).csv > $(TERMS_OUT).md
 	cat $(TERMS_OUT).md
 
@@ -158,16 +174,27 @@ section-pair: netlist layout
 	done
 	grep "^terms_16 " build/records/pair_$(PAIR_VIEW).log
 
+# Fixed wiring at tt, extracted less schematic: CELL is 8 or 8t, and for
+# atten_8t the drawn overhead of reference loss and added phase as well
+WIRING_BENCH_8  := terms_wiring
+WIRING_BENCH_8t := terms_wiring_8t
+WIRING_RUNS_8   := build/records/wiring
+WIRING_RUNS_8t  := build/records/wiring_8t
+
 section-wiring: netlist layout
+	@case "$(CELL)" in 8|8t) ;; *) echo "CELL is 8 or 8t"; exit 1 ;; esac
 	mkdir -p build/records
 	for view in extracted schematic; do \
-	  signoff sim signoff/records/section_cases.toml terms_wiring --corner tt --samples 0 -j 1 \
-	    $$(test $$view = schematic && echo --schematic) --out build/records/wiring_$$view \
-	    > build/records/wiring_$$view.log 2>&1 || { cat build/records/wiring_$$view.log; exit 1; }; \
+	  signoff sim signoff/records/section_cases.toml $(WIRING_BENCH_$(CELL)) --corner tt --samples 0 -j 1 \
+	    $$(test $$view = schematic && echo --schematic) --out $(WIRING_RUNS_$(CELL))_$$view \
+	    > $(WIRING_RUNS_$(CELL))_$$view.log 2>&1 || { cat $(WIRING_RUNS_$(CELL))_$$view.log; exit 1; }; \
 	done
-	tclsh scripts/section_wiring.tcl build/records/wiring_extracted/spec/terms_wiring/tt/run.log \
-	  build/records/wiring_schematic/spec/terms_wiring/tt/run.log \
-	  build/records/wiring_extracted/spec/terms_wiring/tt/cells.spice
+	tclsh scripts/section_wiring.tcl $(WIRING_RUNS_$(CELL))_extracted/spec/$(WIRING_BENCH_$(CELL))/tt/run.log \
+	  $(WIRING_RUNS_$(CELL))_schematic/spec/$(WIRING_BENCH_$(CELL))/tt/run.log \
+	  $(WIRING_RUNS_$(CELL))_extracted/spec/$(WIRING_BENCH_$(CELL))/tt/cells.spice --cell atten_$(CELL) \
+	  > build/records/wiring_$(CELL).new
+	mv build/records/wiring_$(CELL).new build/records/wiring_$(CELL).txt
+	cat build/records/wiring_$(CELL).txt
 
 # Chain error by bit at the five corners and seven crossings, from sparams
 # runs of the three configurations that hold them (NAME:CONFIG:CASES)

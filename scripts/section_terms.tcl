@@ -13,20 +13,34 @@ namespace eval terms {
         s11_ref_db s11_att_db s22_ref_db s22_att_db
         dstep_dr_db_ohm dphase_dr_deg_ohm dstep_dc_db_ff dphase_dc_deg_ff}
     variable device_figures {ron_ms1_ohm rsw_ms2_ohm coff_ms1_ff r2_unit_ohm cc_unit_ff}
-    variable usage "section_terms.tcl BENCH_DIR \[--wire-ohm OHM\] \[--wire-ff FF\] \[--csv FILE\]"
+
+    # Added by the balance switches and port capacitors of atten_8t
+    variable tracking_band_figures {dstep_drs_db_ohm dstep_dcp_db_ff dphase_dcp_deg_ff}
+    variable tracking_device_figures {ron_ms3_ohm ron_ms3_step_ohm r1_unit_ohm cport_mos_ff}
+    variable wiring_figures {wire_ohm wire_ff arm_ohm port_ff overhead_loss_db overhead_phase_deg}
+
+    variable usage "section_terms.tcl BENCH_DIR \[--section switched|tracking\]\
+        \[--wire-ohm OHM\] \[--wire-ff FF\] \[--wiring FILE\] \[--csv FILE\]"
 }
 
 # ------------------------------------------------------------------------------
 #  Run logs
 # ------------------------------------------------------------------------------
 
-proc terms::wanted {} {
+proc terms::wanted {tracking} {
     variable bands
     variable band_figures
     variable device_figures
+    variable tracking_band_figures
+    variable tracking_device_figures
     set names $device_figures
+    set per_band $band_figures
+    if {$tracking} {
+        lappend names {*}$tracking_device_figures
+        lappend per_band {*}$tracking_band_figures
+    }
     foreach band $bands {
-        foreach figure $band_figures {
+        foreach figure $per_band {
             lappend names ${figure}_$band
         }
     }
@@ -34,7 +48,7 @@ proc terms::wanted {} {
 }
 
 # Figures of one run log, each printed exactly once as "name = number".
-proc terms::read_log {path} {
+proc terms::read_log {path tracking} {
     if {![file isfile $path]} {
         error "run log not found: $path"
     }
@@ -42,7 +56,7 @@ proc terms::read_log {path} {
     set text [read $channel]
     close $channel
 
-    set wanted [terms::wanted]
+    set wanted [terms::wanted $tracking]
     set figures [dict create]
     foreach line [split $text \n] {
         if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -66,13 +80,52 @@ proc terms::read_log {path} {
     return $figures
 }
 
+# Wiring constants and drawn overhead of atten_8t, as make section-wiring
+# CELL=8t writes them.
+proc terms::read_wiring {path} {
+    variable wiring_figures
+    if {![file isfile $path]} {
+        error "wiring record not found: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set wiring [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $wiring_figures} {
+            continue
+        }
+        if {[dict exists $wiring $name]} {
+            error "$path: $name given twice"
+        }
+        dict set wiring $name [metrics::number $value "$path: $name"]
+    }
+    foreach name $wiring_figures {
+        if {![dict exists $wiring $name]} {
+            error "$path: $name not given"
+        }
+    }
+    foreach name {wire_ohm wire_ff arm_ohm port_ff} {
+        if {[dict get $wiring $name] < 0.0} {
+            error "$path: $name must not be negative"
+        }
+    }
+    return $wiring
+}
+
 # ------------------------------------------------------------------------------
 #  Split
 # ------------------------------------------------------------------------------
 
 # Deviations of the non-scaling parts at a case, against their tt values
 # scaled as the pad's passives scale there.
-proc terms::deviations {case_figures tt_figures wire_ohm wire_ff} {
+proc terms::deviations {case_figures tt_figures wiring tracking} {
+    set wire_ohm [dict get $wiring wire_ohm]
+    set wire_ff [dict get $wiring wire_ff]
     foreach name {rsw_ms2_ohm coff_ms1_ff r2_unit_ohm cc_unit_ff} {
         set $name [dict get $case_figures $name]
         set ${name}_tt [dict get $tt_figures $name]
@@ -86,8 +139,35 @@ proc terms::deviations {case_figures tt_figures wire_ohm wire_ff} {
         - ($rsw_ms2_ohm_tt + $wire_ohm) * $resistor_scale}]
     set bridge_ff [expr {$coff_ms1_ff + $wire_ff
         - ($coff_ms1_ff_tt + $wire_ff) * $capacitor_scale}]
-    return [dict create resistor_scale $resistor_scale capacitor_scale $capacitor_scale \
+    set result [dict create resistor_scale $resistor_scale capacitor_scale $capacitor_scale \
         shunt_ohm $shunt_ohm bridge_ff $bridge_ff]
+    if {!$tracking} {
+        return $result
+    }
+
+    # Each series arm holds one MS3 against its R1 units, and each port
+    # capacitor is set against CC, which trims the phase it carries.
+    foreach name {ron_ms3_ohm r1_unit_ohm cport_mos_ff} {
+        set $name [dict get $case_figures $name]
+        set ${name}_tt [dict get $tt_figures $name]
+        if {!([set ${name}_tt] > 0.0) || !([set $name] > 0.0)} {
+            error "$name is not positive"
+        }
+    }
+    foreach figures [list $case_figures $tt_figures] {
+        if {!([dict get $figures ron_ms3_step_ohm] > [dict get $figures ron_ms3_ohm])} {
+            error "ron_ms3_step_ohm is not above ron_ms3_ohm, so the gate step did not reach MS3"
+        }
+    }
+    set arm_ohm [dict get $wiring arm_ohm]
+    set port_wire_ff [dict get $wiring port_ff]
+    set arm_scale [expr {$r1_unit_ohm / $r1_unit_ohm_tt}]
+    dict set result arm_scale $arm_scale
+    dict set result series_ohm [expr {$ron_ms3_ohm + $arm_ohm
+        - ($ron_ms3_ohm_tt + $arm_ohm) * $arm_scale}]
+    dict set result port_ff [expr {$cport_mos_ff + $port_wire_ff
+        - ($cport_mos_ff_tt + $port_wire_ff) * $capacitor_scale}]
+    return $result
 }
 
 proc terms::at {figures band name} {
@@ -98,7 +178,7 @@ proc terms::at {figures band name} {
 # and bridge sensitivities are those of the attenuating state alone,
 # because dR and dC act only there, and the reference state's change is a
 # share of its own.
-proc terms::shares {case tt band deviations} {
+proc terms::shares {case tt band deviations tracking} {
     set shunt_ohm [dict get $deviations shunt_ohm]
     set bridge_ff [dict get $deviations bridge_ff]
 
@@ -114,6 +194,26 @@ proc terms::shares {case tt band deviations} {
         - [terms::at $case $band phase_ref_deg]}]]
     set phase_shunt [expr {[terms::at $case $band dphase_dr_deg_ohm] * $shunt_ohm}]
     set phase_bridge [expr {[terms::at $case $band dphase_dc_deg_ff] * $bridge_ff}]
+
+    # The series arms have a step share alone, and their phase stays in
+    # the rest (see benches/terms_8t.sp).
+    if {$tracking} {
+        set series_ohm [dict get $deviations series_ohm]
+        set port_ff [dict get $deviations port_ff]
+        set step_series [expr {[terms::at $case $band dstep_drs_db_ohm] * $series_ohm}]
+        set step_port [expr {[terms::at $case $band dstep_dcp_db_ff] * $port_ff}]
+        set phase_port [expr {[terms::at $case $band dphase_dcp_deg_ff] * $port_ff}]
+        return [dict create \
+            step $step step_deviation $step_deviation step_reference $step_reference \
+            step_shunt $step_shunt step_series $step_series step_bridge $step_bridge \
+            step_port $step_port \
+            step_rest [expr {$step_deviation - $step_reference - $step_shunt - $step_series
+                - $step_bridge - $step_port}] \
+            phase $phase phase_deviation $phase_deviation phase_reference $phase_reference \
+            phase_shunt $phase_shunt phase_bridge $phase_bridge phase_port $phase_port \
+            phase_rest [expr {$phase_deviation - $phase_reference - $phase_shunt
+                - $phase_bridge - $phase_port}]]
+    }
 
     return [dict create \
         step $step step_deviation $step_deviation step_reference $step_reference \
@@ -160,24 +260,48 @@ proc terms::main {arguments} {
     variable usage
 
     set options [metrics::parse_command_line $arguments \
-        {--wire-ohm number 0.0 --wire-ff number 0.0 --csv text -} $usage]
-    foreach option {--wire-ohm --wire-ff} {
-        if {[dict get $options $option] < 0.0} {
-            error "$option must not be negative"
+        {--section text switched --wire-ohm number - --wire-ff number - --wiring text -
+            --csv text -} $usage]
+    set section [dict get $options --section]
+    if {$section ni {switched tracking}} {
+        error "--section is switched or tracking, not '$section'"
+    }
+    set tracking [expr {$section eq "tracking"}]
+    set folder [dict get $options file]
+
+    # wiring, on the command line or from the wiring record
+    set wiring [dict create wire_ohm 0.0 wire_ff 0.0 arm_ohm 0.0 port_ff 0.0]
+    if {[dict exists $options --wiring]} {
+        if {!$tracking} {
+            error "--wiring is read for a tracking section only"
+        }
+        foreach option {--wire-ohm --wire-ff} {
+            if {[dict exists $options $option]} {
+                error "$option and --wiring both give the wiring"
+            }
+        }
+        set wiring [terms::read_wiring [dict get $options --wiring]]
+    }
+    foreach {option name} {--wire-ohm wire_ohm --wire-ff wire_ff} {
+        if {[dict exists $options $option]} {
+            if {[dict get $options $option] < 0.0} {
+                error "$option must not be negative"
+            }
+            dict set wiring $name [dict get $options $option]
         }
     }
-    set folder [dict get $options file]
-    set wire_ohm [dict get $options --wire-ohm]
-    set wire_ff [dict get $options --wire-ff]
+    set wire_ohm [dict get $wiring wire_ohm]
+    set wire_ff [dict get $wiring wire_ff]
 
     # every case
     foreach case $cases {
-        set figures($case) [terms::read_log [file join $folder $case run.log]]
+        set figures($case) [terms::read_log [file join $folder $case run.log] $tracking]
     }
     foreach case $cases {
-        set deviations($case) [terms::deviations $figures($case) $figures(tt) $wire_ohm $wire_ff]
+        set deviations($case) [terms::deviations $figures($case) $figures(tt) $wiring $tracking]
         foreach band $bands {
-            set shares($case,$band) [terms::shares $figures($case) $figures(tt) $band $deviations($case)]
+            set shares($case,$band) [terms::shares $figures($case) $figures(tt) $band \
+                $deviations($case) $tracking]
         }
         set match($case) [terms::match $figures($case)]
     }
@@ -191,34 +315,71 @@ proc terms::main {arguments} {
         }
         lappend row [format %.4f [dict get $deviations($case) resistor_scale]]
         lappend row [terms::signed [dict get $deviations($case) shunt_ohm] 3]
+        if {$tracking} {
+            lappend row [format %.3f [dict get $figures($case) ron_ms3_ohm]]
+            lappend row [format %.4f [dict get $deviations($case) arm_scale]]
+            lappend row [terms::signed [dict get $deviations($case) series_ohm] 3]
+        }
         lappend row [format %.1f [dict get $figures($case) coff_ms1_ff]]
         lappend row [format %.4f [dict get $deviations($case) capacitor_scale]]
         lappend row [terms::signed [dict get $deviations($case) bridge_ff] 1]
+        if {$tracking} {
+            lappend row [format %.1f [dict get $figures($case) cport_mos_ff]]
+            lappend row [terms::signed [dict get $deviations($case) port_ff] 1]
+        }
         lappend rows $row
     }
-    set text [list "Devices (wiring [format %.2f $wire_ohm] ohm in the shunt arm,\
-        [format %.1f $wire_ff] fF across MS1)" ""]
-    lappend text [metrics::pipe_table {Case "MS1 on (ohm)" "MS2 stack (ohm)" kR "dR (ohm)" \
-        "MS1 off (fF)" kC "dC (fF)"} $rows] ""
+    if {$tracking} {
+        set text [list "Devices (wiring [format %.2f $wire_ohm] ohm in the shunt arm,\
+            [format %.2f [dict get $wiring arm_ohm]] ohm in each series arm,\
+            [format %.1f $wire_ff] fF across MS1, [format %.1f [dict get $wiring port_ff]] fF at each port)" ""]
+        lappend text "The series arms take a share of the step alone, and their phase stays in the rest." ""
+        if {[dict exists $wiring overhead_loss_db]} {
+            lappend text [format "Drawn overhead at tt, extracted less schematic:\
+                %s dB of reference loss at 2 GHz, %s deg of added phase at 3 GHz" \
+                [terms::signed [dict get $wiring overhead_loss_db] 3] \
+                [terms::signed [dict get $wiring overhead_phase_deg] 2]] ""
+        }
+        lappend text [metrics::pipe_table {Case "MS1 on (ohm)" "MS2 stack (ohm)" kR "dR (ohm)" \
+            "MS3 on (ohm)" kR1 "dRs (ohm)" "MS1 off (fF)" kC "dC (fF)" "Port (fF)" "dCp (fF)"} $rows] ""
+    } else {
+        set text [list "Devices (wiring [format %.2f $wire_ohm] ohm in the shunt arm,\
+            [format %.1f $wire_ff] fF across MS1)" ""]
+        lappend text [metrics::pipe_table {Case "MS1 on (ohm)" "MS2 stack (ohm)" kR "dR (ohm)" \
+            "MS1 off (fF)" kC "dC (fF)"} $rows] ""
+    }
 
     # shares at each band
+    set step_parts {deviation reference shunt bridge rest}
+    set phase_parts $step_parts
+    if {$tracking} {
+        set step_parts {deviation reference shunt series bridge port rest}
+        set phase_parts {deviation reference shunt bridge port rest}
+    }
     foreach band $bands {
         set rows {}
         foreach case $cases {
             set share $shares($case,$band)
             set row [list $case [format %.3f [dict get $share step]]]
-            foreach name {step_deviation step_reference step_shunt step_bridge step_rest} {
-                lappend row [terms::signed [dict get $share $name] 3]
+            foreach part $step_parts {
+                lappend row [terms::signed [dict get $share step_$part] 3]
             }
             lappend row [terms::signed [dict get $share phase] 2]
-            foreach name {phase_deviation phase_reference phase_shunt phase_bridge phase_rest} {
-                lappend row [terms::signed [dict get $share $name] 2]
+            foreach part $phase_parts {
+                lappend row [terms::signed [dict get $share phase_$part] 2]
             }
             lappend rows $row
         }
+        set headings [list Case Step]
+        foreach part $step_parts {
+            lappend headings [string totitle $part]
+        }
+        lappend headings Phase
+        foreach part $phase_parts {
+            lappend headings [string totitle $part]
+        }
         lappend text "Step (dB) and added phase (deg) at [string map {ghz { GHz}} $band]" ""
-        lappend text [metrics::pipe_table {Case Step Deviation Reference Shunt Bridge Rest \
-            Phase Deviation Reference Shunt Bridge Rest} $rows] ""
+        lappend text [metrics::pipe_table $headings $rows] ""
     }
 
     # match
