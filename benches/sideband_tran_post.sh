@@ -9,6 +9,16 @@ set -euo pipefail
 start=100e-9
 periods=1
 
+# Both copies from one run, or each copy from its own
+case $# in
+    0) transient=("$SIGNOFF_DIR/sideband_tran.raw") ;;
+    2) transient=("$1" --clean "$2") ;;
+    *)
+        echo "usage: sideband_tran_post.sh [RIPPLED.raw CLEAN.raw]" >&2
+        exit 1
+        ;;
+esac
+
 # S21 estimate
 estimate_lines=$(tclsh scripts/sideband_post.tcl "$SIGNOFF_DIR/sideband_est.raw")
 estimate=$(sed -n 's/^sideband_dbc = \([^ ]*\)$/\1/p' <<< "$estimate_lines")
@@ -19,6 +29,6 @@ fi
 echo "sideband_dbc = $estimate"
 
 # Transient sideband and floor
-tclsh scripts/sideband_tran_post.tcl "$SIGNOFF_DIR/sideband_tran.raw" \
+tclsh scripts/sideband_tran_post.tcl "${transient[@]}" \
     --carrier 2e9 --ripple 1e6 --start "$start" --periods "$periods" \
     --estimate "$estimate"

@@ -7,7 +7,8 @@ source [file join $here lib raw.tcl]
 source [file join $here lib metrics.tcl]
 
 set usage "sideband_tran_post.tcl FILE.raw --carrier HZ --ripple HZ --start S\
-    --periods K \[--estimate DBC\] \[--vector NAME\] \[--reference NAME\]"
+    --periods K \[--estimate DBC\] \[--vector NAME\] \[--reference NAME\]\
+    \[--clean FILE.raw\]"
 
 # The floor is read at these multiples of the ripple frequency on either side
 # of the carrier, where the circuit puts nothing near the first sideband.
@@ -15,10 +16,7 @@ set floor_orders {2 3}
 
 # Sidebands of the difference between the rippled and the clean copy, each
 # relative to the clean copy's carrier, as a dict of lower, upper and floor.
-proc difference_sidebands {plot rippled clean carrier ripple start periods} {
-    set times [raw::real $plot time]
-    set rippled_values [raw::real $plot $rippled]
-    set clean_values [raw::real $plot $clean]
+proc difference_sidebands {times rippled_values clean_values carrier ripple start periods} {
     metrics::check_time $times
 
     set window [expr {$periods / $ripple}]
@@ -37,7 +35,7 @@ proc difference_sidebands {plot rippled clean carrier ripple start periods} {
 
     set reference [metrics::magnitude [lindex [metrics::correlate $clean_samples $start $step $carrier] 0]]
     if {$reference == 0.0} {
-        error "no carrier in $clean"
+        error "no carrier in the clean copy"
     }
 
     # Bins are whole multiples of 1/window, so each is orthogonal to the others.
@@ -54,6 +52,27 @@ proc difference_sidebands {plot rippled clean carrier ripple start periods} {
         floor [metrics::max_of [lrange $ratios 2 end]]]
 }
 
+proc transient_plot {file} {
+    set plots [raw::load $file]
+    if {[llength $plots] != 1} {
+        error "one transient plot expected, found [llength $plots] in $file"
+    }
+    return [lindex $plots 0]
+}
+
+# The difference cancels the integration error common to both copies only
+# where both ran on the same time points.
+proc same_grid {times clean_times} {
+    if {[llength $times] != [llength $clean_times]} {
+        error "the copies have [llength $times] and [llength $clean_times] time points, not one grid"
+    }
+    foreach time $times clean_time $clean_times {
+        if {$time != $clean_time} {
+            error "the copies' time points part at $time s ($clean_time s in the clean copy)"
+        }
+    }
+}
+
 proc main {arguments} {
     set options [metrics::parse_command_line $arguments {
         --carrier   number ""
@@ -63,6 +82,7 @@ proc main {arguments} {
         --estimate  number -
         --vector    text   v(out_rippled)
         --reference text   v(out_clean)
+        --clean     text   -
     } $::usage]
     set carrier   [dict get $options --carrier]
     set ripple    [dict get $options --ripple]
@@ -73,21 +93,28 @@ proc main {arguments} {
     if {!($ripple > 0.0) || !($carrier > [lindex $::floor_orders end] * $ripple)} {
         error "need 0 < ripple frequency < carrier frequency / [lindex $::floor_orders end]"
     }
-    if {$rippled eq $clean} {
+    if {$rippled eq $clean && ![dict exists $options --clean]} {
         error "--vector and --reference name the same vector $rippled"
     }
 
     # one transient with ripple
-    set plots [raw::load [dict get $options file]]
-    if {[llength $plots] != 1} {
-        error "one transient plot expected, found [llength $plots]"
-    }
-    set plot [lindex $plots 0]
+    set plot [transient_plot [dict get $options file]]
     if {!([raw::constant $plot ripple] > 0.0)} {
         error "ripple amplitude is [raw::constant $plot ripple], not positive"
     }
+    set times [raw::real $plot time]
+    set rippled_values [raw::real $plot $rippled]
 
-    set sides [difference_sidebands $plot $rippled $clean $carrier $ripple $start $periods]
+    # clean copy, from its own run where given
+    if {[dict exists $options --clean]} {
+        set clean_plot [transient_plot [dict get $options --clean]]
+        same_grid $times [raw::real $clean_plot time]
+        set clean_values [raw::real $clean_plot $clean]
+    } else {
+        set clean_values [raw::real $plot $clean]
+    }
+
+    set sides [difference_sidebands $times $rippled_values $clean_values $carrier $ripple $start $periods]
     set lower [dict get $sides lower]
     set upper [dict get $sides upper]
     set tran  [metrics::db20_clipped [expr {max($lower, $upper)}]]

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  decks.tcl  ngspice runs of the model bench and records
+#  decks.tcl  ngspice runs of the command benches and records
 # ==============================================================================
 #
 # A deck of the project runs in a run folder as NAME.sp, with its relative
@@ -78,9 +78,13 @@ proc decks::check_modules {} {
 
 # Text of a run deck. options: -header FILE -netlist FILE, for the
 # transistor view, whose vdd then holds; or -vdd V -temp T for the model.
+# -params {NAME VALUE ...} and -options TEXT go in last, ahead of .end, so
+# that they override the deck's own. -drop {NAME ...} leaves out the
+# elements of these names, each of which the deck must hold.
 proc decks::compose {deck args} {
     variable root
-    set options [dict merge {-header "" -netlist "" -vdd "" -temp 27} $args]
+    set options [dict merge {-header "" -netlist "" -vdd "" -temp 27 -params {} -options "" \
+        -drop {}} $args]
     set path [file join $root $deck]
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -91,7 +95,19 @@ proc decks::compose {deck args} {
     if {[dict get $options -header] ne ""} {
         lappend out ".include [dict get $options -header]" ".include [dict get $options -netlist]"
     }
+    set drop [lmap name [dict get $options -drop] {string tolower $name}]
+    set dropped {}
+    set dropping 0
     foreach line [lrange $lines 1 end] {
+        if {$dropping && [string index $line 0] eq "+"} {
+            continue
+        }
+        set element [string tolower [lindex [split [string trim $line]] 0]]
+        set dropping [expr {$element ne "" && $element in $drop}]
+        if {$dropping} {
+            lappend dropped $element
+            continue
+        }
         if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> file]
                 && [file pathtype $file] eq "relative"
                 && [file isfile [file join $base $file]]} {
@@ -108,6 +124,28 @@ proc decks::compose {deck args} {
             }
         }
         lappend out $line
+    }
+
+    foreach name $drop {
+        if {$name ni $dropped} {
+            error "$deck holds no element $name to leave out"
+        }
+    }
+
+    # overrides
+    set overrides {}
+    dict for {name value} [dict get $options -params] {
+        lappend overrides ".param $name=$value"
+    }
+    if {[dict get $options -options] ne ""} {
+        lappend overrides ".options [dict get $options -options]"
+    }
+    if {[llength $overrides] > 0} {
+        set end [lsearch -regexp -nocase $out {^\.end\s*$}]
+        if {$end < 0} {
+            set end end
+        }
+        set out [linsert $out $end {*}$overrides]
     }
     return [join $out \n]
 }
@@ -141,4 +179,52 @@ proc decks::run {deck run name args} {
     if {[regexp $failures $text found]} {
         error "ngspice reported '[string trim $found]' on $deck (see $log)"
     }
+}
+
+# ------------------------------------------------------------------------------
+#  Decks side by side
+# ------------------------------------------------------------------------------
+
+# Starts a deck as decks::run does, without waiting for it. The handle
+# goes to decks::finish.
+proc decks::start {deck run name args} {
+    decks::write [file join $run $name.sp] [decks::compose $deck {*}$args]
+
+    set log [file join $run $name.log]
+    set here [pwd]
+    cd $run
+    # The pipe is opened for writing, which leaves ngspice's output free for
+    # its log. ngspice -b reads nothing from it.
+    set status [catch {open |[list ngspice -b $name.sp >& $log] w} channel]
+    cd $here
+    if {$status} {
+        error "ngspice did not run on $deck: $channel"
+    }
+    return [list $channel $deck $log]
+}
+
+# Waits for a deck from decks::start and checks its exit and its log.
+proc decks::finish {handle} {
+    variable failures
+    lassign $handle channel deck log
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "ngspice exited with status [lindex $code 2] on $deck (see $log)"
+        }
+        error "ngspice did not run on $deck: $message"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp $failures $text found]} {
+        error "ngspice reported '[string trim $found]' on $deck (see $log)"
+    }
+}
+
+# Ends a deck from decks::start that is no longer wanted.
+proc decks::stop {handle} {
+    lassign $handle channel
+    catch {exec kill -KILL {*}[pid $channel]}
+    catch {close $channel}
 }
