@@ -11,11 +11,11 @@ terms_8t: atten_8t alone, terms of its step and added phase at 1, 2 and 3 GHz
 .option sparse
 
 * Sizes of xschem/atten_8t.sch
-.param ms1_w=160 ms1_nf=4 rg1_l=2.25 rb1_l=20.56
+.param ms1_w=208 ms1_nf=4 rg1_l=2.25 rb1_l=20.56
 + ms2_w=240 ms2_nf=4 rg2_l=2.25 rb2_l=20.56
-+ r1_w=5.73 r1_l=0.52 r2_w=5.73 r2_l=1.4 cc_w=4.35 cc_l=4.35
-+ ms3_w=150 ms3_nf=2 rg3_l=20.56 rb3_l=20.56
-+ mc_w=525 mc_nf=8 rgm_l=20.56 mp_w=100 mp_nf=2 rgp_l=2.25 rbp_l=20.56
++ r1_w=5.73 r1_l=0.52 r2_w=5.73 r2_l=1.06 cc_w=2.0 cc_l=2.0
++ ms3_w=165 ms3_nf=2 rg3_l=20.56 rb3_l=20.56
++ mc_w=375 mc_nf=8 rgm_l=20.56 mp_w=100 mp_nf=2 rgp_l=2.25 rbp_l=20.56
 
 * The cell's vdd pin feeds only the gates of MS3A and MS3B and, through
 * RDNW, the deep n-well. A step on it moves the balance switches, and a DC

@@ -525,3 +525,160 @@ ss_hot_plow and from the crossings to tt and ss_hot. Neither row comes
 within its limit (0.6 dB and 6 degrees), as the terms of section 16 lead
 one to expect from pads alone, so the centred values were not applied and
 the sheets keep the margins they have at the five corners.
+
+22. Attempt 11, the tracking structure in the 16 dB bit alone
+=============================================================
+
+The chain split by bit put the crossing miss on the 16 dB bit, so the
+structure of attempt 8 was given a sheet of its own, xschem/atten_8t.sch,
+and the 16 dB bit was built from two of it. atten_8 keeps the 8 dB bit.
+The chain loss therefore grows by the cost of two sections, not three.
+
+With the sizes of attempt 9 and the schematic of atten_8t, the chain gave
+0.43 to 0.67 dB of RMS error and 6.5 to 11.5 degrees of added phase over
+the five corners and the three locked crossings (run "centre-s8t",
+schematic atten_8t, extracted atten_8), because the pair's step was
+0.7 dB short and its lag too large. The widths of MS1, MS3A and MS3B and
+of MCA and MCB were then centred on the chain with R1, R2, CC and the
+inductors around the pair, over the same eight cases together (scripts/centre.tcl,
+three rounds). The result is given in the following table.
+
+| Figure | Sizes of attempt 9 | Centred |
+|--------|--------------------|---------|
+| MS1 width | 160 um | 208 um |
+| MS3A and MS3B width | 150 um | 165 um |
+| MCA and MCB width | 525 um | 375 um |
+| Worst RMS error, eight cases (schematic atten_8t) | 0.671 dB (ss_hot) | 0.378 dB (ss_hot_plow) |
+| Worst added phase, eight cases (schematic atten_8t) | 11.52 deg (ff_cold_phigh) | 4.05 deg (ff_cold_phigh) |
+
+The centring asked for a CC of 1.35 um and an R1 of 0.50 um. CC is held
+at the kit's smallest MIM side of 2.0 um and R1 at 0.52 um (section 18),
+which costs about 0.01 dB.
+
+The cell was then drawn (section 23) with those widths and the chain was
+run on its extraction. Before the passives were centred again, the
+locked crossings gave 0.483 dB and 5.57 degrees (ff_cold_phigh) and the
+five corners 0.410 dB and 5.00 degrees (ss_hot), all inside their rows,
+with |S22| of -9.86 dB at ss_cold and 4.79 dB of loss at ss_hot (run
+"centre-x1", extracted). Four rounds of R1, R2, CC and the three
+inductors around the 16 dB bit over the same eight cases gave the final
+values (R2 1.06 um, the link 0.9 nH, the inductor before the bit 1.0 nH
+and the output inductor 0.57 nH), with the figures of the following table
+on the full grid (verify runs of the last round, extracted).
+
+| Case | RMS error (dB) | Added phase (deg) | Worst \|S11\| (dB) | Worst \|S22\| (dB) |
+|------|----------------|-------------------|--------------------|--------------------|
+| tt | 0.180 | 1.53 | -13.63 | -13.45 |
+| ss_cold | 0.376 | 3.21 | -13.70 | -12.65 |
+| ss_hot | 0.385 | 3.17 | -13.67 | -12.50 |
+| ff_hot | 0.172 | 1.46 | -13.89 | -14.11 |
+| ff_cold | 0.448 | 1.28 | -12.83 | -14.68 |
+| ss_hot_plow | 0.341 | 3.22 | -13.48 | -12.68 |
+| ff_cold_phigh | 0.445 | 4.49 | -13.77 | -14.47 |
+| ff_hot_lowv | 0.224 | 1.66 | -14.11 | -13.93 |
+
+Both crossing rows are met, and the aim of 0.5 dB and 5 degrees holds at
+the locked crossings. The whole-run figures of every row are in the
+README.
+
+23. Drawing atten_8t
+====================
+
+The first drawing of atten_8t was the script of attempt 9, whose RF path
+ran the length of a 316 um column. Its pair lost 2.54 dB at 2 GHz against
+1.44 dB on the schematic, and its added phase at 3 GHz was +9.2 degrees
+against -8.3 (tt). The causes and fixes met in the redraw are listed
+below.
+
+1. The sources of MPA and MPB reached vss only through the substrate ring
+   of the port block, at 142 and 255 ohm, which removed most of the
+   switched port lag in the attenuating state. Wide met3 and met4 vss
+   bands and buses now hold them about 3 ohm from the pin.
+2. Magic puts each finger's terminal at the middle of its gate edge, and
+   evenly spread combs left that point 5 to 10 um of strip away. One
+   drain comb and one source comb now straddle the middle, which took
+   MS1's a and b resistance from 1.07 and 1.50 ohm to 0.83 and 1.15 ohm.
+3. The generator's body vias clashed with the body ring at its corners
+   (li.1, li.3, ct.2 and m1.1 in both decks), so the script draws its own
+   mcon and met1 column and stops it short of the corners.
+4. A narrower wall moved the x spine onto nb, and LVS saw x, na and nb as
+   one net. MS2 is now placed with a set clearance from nb.
+
+MS1 now sits between the a and b spines in the port row with MCA, MPA,
+MCB and MPB beside it, the R1 rows and the balance switches under it, and
+the shunt stack beside the balance switches (96.4 x 247.4 um). With the
+sizes of attempt 9 the pair's drawn overhead at tt fell to 0.77 dB of
+loss and -4.8 degrees of phase (section_16 bench, extracted less
+schematic), against the aim of 0.3 dB and 4 degrees for the pair. About
+0.3 dB of it is the well capacitance of section 24, and most of the rest
+is the terminal resistance of the fingers. With the centred sizes,
+`make section-terms CELL=8t` gives the figures of doc/section_terms.rst.
+
+24. Well capacitance counted twice
+==================================
+
+Magic extracts no junction device for an isolated p-well or a deep
+n-well, but it does extract their capacitance as linear capacitors: about
+640 fF from the deep n-well of atten_8t to vss and 36 to 94 fF from each
+pocket to the deep n-well. atten_8_wells and atten_8t_wells add the
+kit's junction diodes of the same areas beside every instance, so the
+extracted view counts the well loading twice. Removing Magic's deep
+n-well capacitors from one extraction of atten_8t lowered the pair's loss
+by 0.30 dB at tt. The rows are judged with the excess, which errs towards
+loss. A fix that keeps the voltage dependence of the junctions, which the
+supply sideband needs, without the linear copy is not built, and the
+fault stands in signoff/pending (W2).
+
+25. The tracking section beside the other sections in one deck
+==============================================================
+
+With atten_8t added to benches/model_sections.sp beside the other five
+sections and their nine ports, the S-parameter analysis took about 70 s
+a frequency point on the sparse solver, and the model bench did not
+finish in ten minutes. The same deck without atten_8t took 1.6 s, and
+atten_8t alone with its two ports 0.7 s. atten_8t therefore has a deck
+of its own, benches/model_sections_16.sp, which also loads its driver
+with the gates of the bit's second section as in the chain. The model
+bench fits both decks, and at tt it gave 0.029 dB of agreement.
+
+26. The confirming sideband transient on the tracking chain
+==========================================================
+
+With the extracted atten_8t pair the two-copy sideband transient took
+2775 s of one thread, because the sparse solver costs three times one
+copy for two copies in one matrix. The bench is now a command bench
+(scripts/sideband_tran_bench.tcl): the S21 estimate runs on the sparse
+solver with the rippled copy alone, and each copy's transient runs in its
+own ngspice run on KLU, one thread each, two at a time. Both runs take
+the same fixed step, and the post script refuses outputs whose time
+points differ (they gave the same 70408 points). On one fixed netlist the
+figures were equal to the last digit (sideband -60.21 dBc, floor
+-93.51 dBc), in 284 s of wall time. At a tenth of the ripple the
+sideband fell by 20.01 dB. The faults met on the way are listed below.
+
+1. Any `.if` in a deck with the kit's library stops ngspice with
+   "Undefined parameter [rrdl]", so the bench leaves the other copy's
+   elements out of the deck instead.
+2. ngspice wants the ports of an analysis numbered from 1, so the clean
+   copy's ports follow the rippled copy's only when it is present.
+3. A parameter given with `--at` comes in the header, before the deck's
+   own `.param` lines, which would override it. The bench sets such
+   parameters again at the end of the deck.
+4. A stopped ngspice kept running after SIGTERM in two of several test
+   runs, so the bench stops its runs with SIGKILL.
+
+27. Solver sensitivity of the term split
+========================================
+
+The term split of atten_8t (make section-terms CELL=8t) found two
+effects of the solver. With KLU the S-parameters of the cell moved by up
+to 0.0008 dB and 0.02 degrees when unrelated circuits were added to the
+deck, so its terms decks set the sparse solver. With either solver an
+offset of 1 nV on vss moved the added phase at 3 GHz by 0.05 degrees
+(schematic) and 0.08 degrees (extracted), and atten_8 at ss_hot_plow by
+0.2 degrees and 0.011 dB, because every switch of these sections sits at
+a drain-source voltage of zero, where rounding decides the operating
+point. This scatter is in the term tables, atten_8's included, and is not
+fixed. The balance share is measured by a step of the cell's vdd pin,
+which also moves the gate capacitance of MS3A and MS3B, so the split
+gives that share for the step alone and leaves its phase in the rest.

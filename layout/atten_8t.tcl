@@ -20,7 +20,7 @@ set mp_nf       2
 set r1_units    5
 set r1_l        0.52
 set r2_units    3
-set r2_l        1.08
+set r2_l        1.06
 set cc_side     2.0
 set rg_l        2.25
 set rg3_l       20.56

@@ -8,7 +8,7 @@
 Xdriver  d   vc  vcn vdd vss  atten_drv
 Xfirst   a   m1  vc  vcn vdd vss  b1f b2af b2bf b3f bpaf bpbf dnwf  atten_8t
 Xwells1  b1f b2af b2bf b3f bpaf bpbf dnwf vss  atten_8t_wells
-Xlink    m1  m2  atten_ind henry=0.5n
+Xlink    m1  m2  atten_ind henry=0.9n
 Xsecond  m2  b   vc  vcn vdd vss  b1s b2as b2bs b3s bpas bpbs dnws  atten_8t
 Xwells2  b1s b2as b2bs b3s bpas bpbs dnws vss  atten_8t_wells
 

@@ -11,6 +11,9 @@
 .model atten_ind_0p4n atten_lind l=0.4n q=12 f_q=2e9
 .model atten_ind_0p5n atten_lind l=0.5n q=12 f_q=2e9
 .model atten_ind_0p6n atten_lind l=0.6n q=12 f_q=2e9
+.model atten_ind_0p57n atten_lind l=0.57n q=12 f_q=2e9
+.model atten_ind_0p9n atten_lind l=0.9n q=12 f_q=2e9
+.model atten_ind_1p0n atten_lind l=1.0n q=12 f_q=2e9
 
 .subckt atten_model rfin rfout d0 d1 d2 d3 d4 d5 vdd vss
 
@@ -27,15 +30,15 @@ Nind4    n7   n9           atten_ind_0p6n
 Xwire4   n9   n10 vss      atten_wire
 Nbit2    n10  n11 d2 vss   atten_2_fit
 Xwire5   n11  n12 vss      atten_wire
-Nind5    n12  n14          atten_ind_0p6n
+Nind5    n12  n14          atten_ind_1p0n
 
 * 16 dB bit: two tracking 8 dB sections and their link
 Nbit16a  n14  m1  d5 vss   atten_8t_fit
-Nlink    m1   m2           atten_ind_0p5n
+Nlink    m1   m2           atten_ind_0p9n
 Nbit16b  m2   n15 d5 vss   atten_8t_fit
 
 * Output inductor
-Nind6    n15  rfout        atten_ind_0p6n
+Nind6    n15  rfout        atten_ind_0p57n
 
 * Port DC returns
 Rreturn_in   rfin  vss {1/g_return}

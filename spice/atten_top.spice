@@ -41,13 +41,13 @@ Xind4    n7   n9                    atten_ind henry=0.6n
 Xwire4   n9   n10 vss               atten_wire
 Xbit2    n10  n11 vc2 vcn2 vdd vss  atten_2
 Xwire5   n11  n12 vss               atten_wire
-Xind5    n12  n14                   atten_ind henry=0.6n
+Xind5    n12  n14                   atten_ind henry=1.0n
 Xbit16   n14  n15 d5 vdd vss        atten_16
 
 * Output inductor
 * The port capacitance of the 16 dB end in both states is tuned out here,
 * which holds the output match at ss_hot.
-Xind6    n15  rfout                 atten_ind henry=0.6n
+Xind6    n15  rfout                 atten_ind henry=0.57n
 
 * Port DC returns, about 20 kohm
 Xreturn_in   rfin  vss vss  sky130_fd_pr__res_high_po W=0.35 L=20.56 mult=1 m=1

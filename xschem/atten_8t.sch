@@ -15,17 +15,18 @@ L 4 -260 -440 1240 -440 {}
 L 4 1740 -680 2360 -680 {}
 T {Ports} -1120 -980 0 0 0.5 0.5 {layer=4}
 T {Series arm} -260 -1160 0 0 0.5 0.5 {layer=4}
-T {R1A and R1B are set with R2 for a step of 8.0 dB at 2 GHz and tt in the} 460 -740 0 0 0.25 0.25 {}
-T {extracted cell, with the switch resistance absorbed. Their units are} 460 -715 0 0 0.25 0.25 {}
+T {R1A, R1B, R2 and CC are centred with the inductors around the 16 dB bit on the} 460 -740 0 0 0.25 0.25 {}
+T {chain over the five corners and three crossings, extracted. Their units are} 460 -715 0 0 0.25 0.25 {}
 T {in parallel because the head resistance dominates short wide units.} 460 -690 0 0 0.25 0.25 {}
-T {MS1 is about 5.6 ohm when on. Its reference loss follows the MOS corner, as MS3A and MS3B do.} 460 -1060 0 0 0.25 0.25 {}
+T {MS1 is about 4.3 ohm when on. Its reference loss follows the MOS corner, as MS3A and MS3B do.} 460 -1060 0 0 0.25 0.25 {}
 T {It is driven from vcn and conducts in the reference state.} 460 -1030 0 0 0.25 0.25 {}
-T {Its 4 fingers of 40 um are drawn long, because every extracted finger is a device.} 460 -1000 0 0 0.25 0.25 {}
+T {Its 4 fingers of 52 um are drawn long, because every extracted finger is a device. Its width,} 460 -1000 0 0 0.25 0.25 {}
+T {like those of MS3A, MS3B, MCA and MCB, was centred on the chain with the passives.} 460 -975 0 0 0.25 0.25 {}
 T {Shunt arm} -260 -480 0 0 0.5 0.5 {layer=4}
-T {R2 is set with R1A and R1B for the 8.0 dB step,} 460 -350 0 0 0.25 0.25 {}
+T {R2 is set with R1A and R1B for the step,} 460 -350 0 0 0.25 0.25 {}
 T {with the switch resistance absorbed.} 460 -325 0 0 0.25 0.25 {}
 T {Its units are in parallel for the same reason as R1A and R1B.} 460 -300 0 0 0.25 0.25 {}
-T {CC trims the phase compensation that MCA and MCB carry.} 460 -275 0 0 0.25 0.25 {}
+T {CC trims the phase compensation that MCA and MCB carry, at the smallest MIM side of 2 um.} 460 -275 0 0 0.25 0.25 {}
 T {MS2A and MS2B in series halve the off swing on each (compression).} 460 -130 0 0 0.25 0.25 {}
 T {Their on resistance, about 15% of the shunt arm, is balanced by MS3A and MS3B.} 460 -100 0 0 0.25 0.25 {}
 T {Each has 4 fingers of 60 um, for the same reason as MS1.} 460 -70 0 0 0.25 0.25 {}
@@ -211,7 +212,7 @@ C {devices/lab_wire.sym} 200 -1000 0 0 {name=l17 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 140 -880 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -140 -290 0 0 {name=R2[2:0]
 W=5.73
-L=1.08
+L=1.06
 model=res_high_po
 spiceprefix=X
 mult=1}
