@@ -70,7 +70,7 @@ signoff: netlist layout model
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Main job: the chain at typical, the results table
-# The sideband transient (about 19 CPU-minutes) runs in CI and in the
+# The sideband transient (about 8.5 minutes of wall time) runs in CI and in the
 # sideband targets, not here.
 typical: netlist layout
 	mkdir -p build/records
@@ -78,7 +78,8 @@ typical: netlist layout
 	  --out build/typical > build/records/typical.log 2>&1 || { cat build/records/typical.log; exit 1; }
 	cat build/typical/spec/table.md
 
-# Phase compensation of the 16 dB bit, with and without Cc
+# Phase compensation of the 16 dB bit, with and without the CC, MCA and MCB
+# of atten_8t
 compensation: netlist
 	tclsh scripts/compensation.tcl build/xschem build/compensation
 

@@ -43,7 +43,7 @@ against it. The findings and their coverage are listed below.
 | D1  | A Cc fault on atten_8's schematic goes blind once atten_8 is drawn | high | The Cc fault sits on atten_4, which stays schematic; leaving its Cc out moves the phase by under 2.5 deg, so the planted slip is a width entered as 55.9 um for 5.59 um | fault atten_4_cc_slip caught by added_phase in atten.toml |
 | D2  | Magic extracts no p-well or deep n-well junction, so atten_8's well diodes fail LVS | high | The bodies and dnw are ports of atten_8, and atten_8_wells carries the diodes beside every instance | LVS of atten_8 in atten_core.toml |
 | D3  | Eighty 5 um fingers cost about 30 times the CPU of one device after extraction | high | MS1 and the stacks are drawn with 8 fingers of 50 and 80 um, strapped by two or three combs a terminal, which took the extraction from 3468 to about 735 resistors, and KLU factors the transients | CPU time of the extracted benches in the README; CI took 26 minutes |
-| D4  | Two copies in every deck and a tenth-ripple run in CI make four chain transients | high | One two-copy transient in CI; the tenth-ripple run and the tight run are make targets (sideband-tenth, sideband-tight) whose results are recorded | sideband_tran bench; doc/failures.rst section 7 |
+| D4  | Two copies in every deck and a tenth-ripple run in CI make four chain transients | high | One two-copy transient in CI, whose copies run side by side in runs of their own on one time grid since the 16 dB bit became atten_8t; the tenth-ripple run and the tight run are make targets (sideband-tenth, sideband-tight) whose results are recorded | sideband_tran bench; doc/failures.rst sections 7 and 26 |
 | D5  | The first drawn-core rows passed whatever was built | medium | The 8 dB step is locked to 7.6 to 8.4 dB, the driver level is taken 40 ns after each edge under the 16 dB bit's load, and the model is fitted over the band | rows section_function and driver_function in atten_core.toml; the model bench fits over 1 to 3 GHz and prints model_error_1ghz_db and model_error_3ghz_db beside model_error_db |
 
 3. Review of the built specification and of the accuracy plan
@@ -55,10 +55,26 @@ and F5). Each finding is listed below with what covers it.
 
 | #   | Failing case | Severity | Fix | Coverage |
 |-----|--------------|----------|-----|----------|
-| E1  | The crossings miss rms_error and added_phase (0.92 dB and 9.2 deg on the extracted core), because the switch share of the step and the lead through MS1 do not scale with the pads | high | Section errors split by term and by bit; structures that pair like with like tried on atten_8 alone (attempts 4 to 8) and drawn (attempt 9), which met the tracking but missed insertion loss and added phase in the chain, so the cell before the change stands | make section-terms, make chain-bits and make section-variants (doc/section_terms.rst, doc/failures.rst sections 16 to 20); crossings.toml in CI, with both rows in signoff/pending |
+| E1  | The crossings miss rms_error and added_phase (0.92 dB and 9.2 deg on the extracted core), because the switch share of the step and the lead through MS1 do not scale with the pads | high | Section errors split by term and by bit; structures that pair like with like tried on atten_8 alone (attempts 4 to 8) and drawn (attempt 9); the tracking structure put into the 16 dB bit alone as atten_8t (attempt 11) | make section-terms and make chain-bits (doc/section_terms.rst, doc/failures.rst sections 16 to 22); crossings.toml in CI, rows met |
 | E2  | \|S22\| of -10.98 dB at ss_hot, from the 16 dB end | medium | An output inductor after the 16 dB bit, centred with the link over the five corners and seven crossings | row output_match at the five corners; the table of the README gives the worst |
 | E3  | Two extractions of one tree differ | medium | Every generated cell of atten_8 and atten_drv is named after its instance, so two builds write the same GDS; Magic's extresist still orders net pieces by pointer address | tests/layout/atten_repeat.test (the GDS case passes; the extraction case is a listed miss, and signoff/pending holds E3 as a tool row) |
 | E4  | Chain rows are of the mixed view, since the 0.5, 1, 2 and 4 dB sections are not drawn | medium | Waits on a section structure that meets the chain's loss (attempt 9) | signoff/pending row E4 |
 | E5  | Copies of the cell block, the tight sideband deck, the gnuplot templates and the R1 and R2 rows | low | One [[cell]] and [spice] block in signoff/chain.toml, included by every chain configuration and the section cases; one sideband_tran.sp with its tight settings as a parameter; one template proc; one unit_row proc | `duplicates --change`; DRC and LVS of atten_core |
 | F3  | A MIM bridge costs match | high | The section table carries \|S11\| and \|S22\| of atten_8 in both states, and make section-pair those of the 16 dB pair with its link; a bridge was tried (attempt 5) and not kept | make section-terms and make section-pair; atten_8 reaches -13.89 dB and the pair -11.27 dB, both in the reference state at 3 GHz, so the -16 dB aim stands in signoff/pending as F3 |
 | F5  | Centring one crossing against another doubles the other | medium | Every centring is judged at the five corners and the seven recorded crossings together | make centre (scripts/centre.tcl over the 12 cases) |
+
+4. Review of the accuracy landing
+=================================
+
+The landing of the term split and the structures tried was reviewed by a
+clean-clone run and six further crossings (G1 to G5). Each finding is
+listed below with what covers it.
+
+| #   | Failing case | Severity | Fix | Coverage |
+|-----|--------------|----------|-----|----------|
+| G1  | The crossing miss is the 16 dB bit (+1.02 dB and -6.4 deg at ff_cold_phigh, 3 GHz), and attempt 9 paid the tracking structure's loss in three sections | high | The structure in the 16 dB bit alone, as the leaf cell atten_8t used twice with the link outside the core; its switch widths, R2, CC and the inductors around the bit centred on the chain over the five corners and three crossings | crossings.toml in CI (rows met); make crossings-record; make chain-bits; insertion_loss at the five corners (doc/failures.rst section 22) |
+| G2  | Attempt 9 lost 0.48 dB and 9.6 deg per section to a 316 um RF column | high | atten_8t drawn with MS1 between the port spines, the shunt stack beside the balance switches and the MPA and MPB sources strapped to vss; the overhead is recorded and stays over its aim of 0.15 dB | make section-terms CELL=8t and make section-wiring CELL=8t (doc/section_terms.rst section 11, doc/failures.rst section 23); row pair_function in atten_core |
+| G3  | CI time follows one thread of sideband_tran, which the wider 16 dB cell slows further | medium | The estimate on the sparse solver and each copy's transient in its own KLU run, two at a time, on one time grid; the chain on the sparse solver, which KLU stalls on with atten_8t | the README's bench-time table from one named run (doc/failures.rst section 26) |
+| G4  | The mismatch run at ss_cold reached 0.504 dB of 0.6 | medium | Judged again with atten_8t in place: 10 fixed-seed samples at ss_cold gave 0.455 dB at worst | a record run of the sparams bench at ss_cold with 10 samples (README section 2) |
+| G5  | A Python writer of section netlists outweighed the sheets | low | The kept variant became the sheet xschem/atten_8t.sch and the writer was removed | the tree |
+

@@ -252,7 +252,9 @@ threshold, and `option sparse` in .control does not change the solver
 once the circuit is loaded. The sideband and sideband_tran decks now set
 `.options sparse`, which gives monotonic S21 at every corner (-75.97 to
 -78.27 dBc) and a transient within 0.16 dB of the estimate (run
-"ci-49ed536"), at about twice the transient's CPU time.
+"ci-49ed536"), at about twice the transient's CPU time. Section 26 later
+moved each copy's transient back to KLU in a run of its own, with the
+estimate still on the sparse solver.
 
 14. Further crossings
 =====================

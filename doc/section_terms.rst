@@ -353,4 +353,44 @@ the chosen one, are recorded as attempts 4 to 9 in doc/failures.rst
 12 cases from 0.81 to 0.26 dB and that of the added phase from 5.77 to
 2.04 degrees at 3 GHz, but its reference loss and phase offset put the
 chain over its insertion loss and added phase limits at the five corners,
-so the cell of section 4 stands.
+so the cell of section 4 stands for the 8 dB bit. The structure went into
+the 16 dB bit alone, as the cell of section 11.
+
+11. Tracking section of the 16 dB bit
+=====================================
+
+The 16 dB bit is two copies of atten_8t, the structure of attempt 8 with
+the widths centred on the chain (MS1 208 um, MS3A and MS3B 165 um, MCA
+and MCB 375 um, R1 0.52 um, R2 1.06 um, CC 2.0 um). Its terms come from
+`make section-wiring CELL=8t` and `make section-terms CELL=8t`, which add
+two shares to those of section 2. The series share is the balance
+switches' on resistance, measured by a step of the cell's vdd pin, which
+feeds only their gates, and it is given for the step alone. The port
+share is the capacitance of MCA over MPA with the port wiring, against
+kC. The figures below are of one run of those targets on commit b35a884
+with the final sizes (run "terms8t-b35a884"), and the full tables are in
+build/records/terms_8t_extracted.md and terms_8t_schematic.md.
+
+The drawn wiring of the extraction is 4.50 ohm in the shunt arm, 3.11 ohm
+in each series arm, 42.5 fF across MS1 and 69.1 fF at each port. At tt it
+adds 0.279 dB of reference loss at 2 GHz and -0.10 degrees of added phase
+at 3 GHz to the schematic, against an aim of 0.15 dB and 2 degrees.
+
+The spread of the section's step and added phase at 3 GHz over the 12
+cases is given in the following table, beside atten_8 (section 4).
+
+| Section | View | Step at 3 GHz (dB) | Step spread (dB) | Added phase at 3 GHz (deg) | Phase spread (deg) |
+|---------|------|--------------------|------------------|----------------------------|--------------------|
+| atten_8t | schematic | 8.033 to 8.146 | 0.113 | -1.31 to -0.30 | 1.01 |
+| atten_8t | extracted | 8.048 to 8.273 | 0.225 | -1.60 to -0.40 | 1.20 |
+| atten_8 | extracted | see section 4 | 0.81 | see section 4 | 5.77 |
+
+At ss_hot_plow and ff_cold_phigh the series share (+0.467 and -0.487 dB)
+cancels most of the shunt and reference shares of the step, and the port
+share (-2.94 and +3.30 degrees) most of the shunt share of the phase,
+which is what the structure was built for. atten_8t's worst match alone
+is -10.74 dB (ss_hot_plow, reference state, 3 GHz), which the inductors
+around the bit take back in the chain (doc/failures.rst section 22). The
+solver scatter of doc/failures.rst section 27 is about 0.08 degrees in
+these figures.
+

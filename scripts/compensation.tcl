@@ -1,5 +1,5 @@
 # ==========================================================================
-# compensation.tcl   16 dB added phase with and without Cc
+# compensation.tcl   16 dB added phase with and without compensation
 # ==========================================================================
 
 set here [file dirname [file normalize [info script]]]
@@ -12,18 +12,19 @@ proc usage {} {
     exit 2
 }
 
-# Leaf netlists, with or without the 8 dB section's Cc
+# Leaf netlists, with or without the compensation of the 16 dB bit's
+# sections: CC in the ground branch and the port capacitors MCA and MCB
 proc write_cells {netlists path keep_cc} {
     set text ""
-    foreach cell {atten_drv atten_0p5 atten_1 atten_2 atten_4 atten_8} {
+    foreach cell {atten_drv atten_0p5 atten_1 atten_2 atten_4 atten_8 atten_8t} {
         set handle [open [file join $netlists $cell.spice]]
         set body [read $handle]
         close $handle
-        if {!$keep_cc && $cell eq "atten_8"} {
+        if {!$keep_cc && $cell eq "atten_8t"} {
             set before [llength [split $body \n]]
-            set body [join [lsearch -all -inline -not -regexp -nocase [split $body \n] {^xcc\s}] \n]
-            if {[llength [split $body \n]] != $before - 1} {
-                error "atten_8 netlist holds no single XCC line"
+            set body [join [lsearch -all -inline -not -regexp -nocase [split $body \n] {^x(cc|mca|mcb)\s}] \n]
+            if {[llength [split $body \n]] != $before - 3} {
+                error "atten_8t netlist does not hold XCC, XMCA and XMCB once each"
             }
         }
         append text $body \n
@@ -93,7 +94,7 @@ if {[llength $argv] != 2} { usage }
 lassign $argv netlists out
 file mkdir $out
 
-foreach variant {with_cc without_cc} keep {1 0} {
+foreach variant {compensated bare} keep {1 0} {
     set cells [file join $out cells_$variant.spice]
     set deck [file join $out $variant.sp]
     set raw [file join $out $variant.raw]

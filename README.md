@@ -11,14 +11,14 @@ from state to state.
 
 Six sections are cascaded in the order 4, 0.5, 1, 8, 2 and 16 dB. The 0.5
 and 1 dB bits are simplified shunt T sections, the 2, 4 and 8 dB bits are
-switched T sections, and the 16 dB bit is two 8 dB sections driven
-together. Lumped inductors with a Q of 12 join the sections and absorb
-their off capacitance. Each bit has a two-inverter driver that turns its
-state pin into a complementary pair.
+switched T sections, and the 16 dB bit is two tracking 8 dB sections
+(atten_8t) driven together. Lumped inductors with a Q of 12 join the
+sections and absorb their off capacitance. Each bit has a two-inverter
+driver that turns its state pin into a complementary pair.
 
-    RFIN -+-[4 T]-L-[0.5 sh]-L-[1 sh]-L-[8 T]-L-[2 T]-L-[8 T]-L-[8 T]-+- RFOUT
-          Rdc  |        |         |        |       |      \       /        Rdc
-             drv(D3)  drv(D0)   drv(D1)  drv(D4) drv(D2)    drv(D5)
+    RFIN -+-[4 T]-L-[0.5 sh]-L-[1 sh]-L-[8 T]-L-[2 T]-L-[8t]-L-[8t]-L-+- RFOUT
+          Rdc  |        |         |        |       |      \     /          Rdc
+             drv(D3)  drv(D0)   drv(D1)  drv(D4) drv(D2)   drv(D5)
 
 Every switch is an nfet_01v8 with a gate resistor and a body resistor in an
 isolated p-well, and every shunt arm is a stack of two switches with a
@@ -27,11 +27,22 @@ capacitors cap_mim_m3_1. The leaf cells are xschem schematics in xschem/,
 edited in xschem, with the reason for each size beside its device, and the
 levels above them are SPICE in spice/.
 
-The 8 dB section (atten_8, also both halves of the 16 dB bit) and the
-driver (atten_drv) are drawn by the Magic Tcl scripts in layout/, and every
-bench simulates their extraction, atten_8 with wire resistance. The well
-junctions of atten_8, which Magic does not extract, sit in atten_8_wells
-beside each instance. The inductors and the other sections stay schematic.
+The tracking section pairs each error term with one of its own kind. An
+always-on switch (MS3A, MS3B) in each R1 arm carries the same share of MOS
+on resistance as the series switch and the shunt stack, so the step holds
+when the MOS corner moves against the resistors. An off nfet at each port
+(MCA, MCB), grounded by a switch in the attenuating state, gives a lag of
+MOS capacitance that tracks the lead through MS1's off capacitance. A
+small CC trims what remains. The structure costs loss, so it sits in the
+16 dB bit alone, which sets the error at the crossings of process and
+passives.
+
+The 8 dB section (atten_8), the tracking section (atten_8t, both halves of
+the 16 dB bit) and the driver (atten_drv) are drawn by the Magic Tcl
+scripts in layout/, and every bench simulates their extraction, the two
+sections with wire resistance. Their well junctions, which Magic extracts
+only as linear capacitance, sit in atten_8_wells and atten_8t_wells beside
+each instance. The inductors and the other sections stay schematic.
 
 The pins are listed in the following table.
 
@@ -46,10 +57,10 @@ The pins are listed in the following table.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` in a fresh clone of
-commit 3501429 on 2026-12-23 (run "ci-3501429"), with shared/ beside it
-and an empty HOME. It exited 0 with atten and atten_core signed off
-(SIGNOFF PASS) and crossings at SIGNOFF OPEN. atten_8 and atten_drv are
-simulated from their extraction (atten_8 with wire resistance), and the
+commit 8e6d4c0 on 2026-12-24 (run "ci-8e6d4c0"), with shared/ beside it
+and an empty HOME. It exited 0 with atten, atten_core and crossings all
+signed off (SIGNOFF PASS). atten_8, atten_8t and atten_drv are simulated
+from their extraction (the two sections with wire resistance), and the
 other sections and the inductors from the schematic, so every chain
 figure below is of that mixed view, named "extracted core" (signoff's
 table says "on the schematic" for it, because not every cell is drawn).
@@ -58,31 +69,32 @@ corner.
 
 | Configuration | Row | Limit | Worst | Corner | View | Status |
 |---------------|-----|-------|-------|--------|------|--------|
-| atten | function_tt, smallest step at 2 GHz | >= 0.1 dB | 0.387 dB | tt | extracted core | met |
-| atten | function, smallest step at 2 GHz | >= 0.1 dB | 0.333 dB | ss_hot | extracted core | met |
-| atten | insertion_loss, reference state | <= 6.0 dB | 3.71 dB | ss_hot | extracted core | met |
-| atten | rms_error, 63 states, 1 to 3 GHz | <= 0.6 dB | 0.493 dB | ss_cold | extracted core | met |
-| atten | rms_error_mismatch, 10 samples | <= 0.6 dB | 0.146 dB | tt sample 9 | extracted core | met |
-| atten | added_phase | <= 6.0 deg | 4.13 deg | ss_cold | extracted core | met |
-| atten | input_match, worst \|S11\| | < -10 dB | -12.97 dB | ff_cold | extracted core | met |
-| atten | output_match, worst \|S22\| | < -10 dB | -13.46 dB | ss_hot | extracted core | met, under -12 dB at every corner |
-| atten | input_p1db, reference state, 2 GHz | >= +5 dBm | +20.30 dBm | ff_hot | extracted core | met |
-| atten | input_p1db_stretch | >= +8 dBm | +20.30 dBm | ff_hot | extracted core | stretch, met |
-| atten | supply_sideband, S21 estimate | <= -50 dBc | -76.32 dBc | ss_hot | extracted core | met |
-| atten | supply_sideband_transient | <= 3 dB | 0.19 dB | tt | extracted core | met |
+| atten | function_tt, smallest step at 2 GHz | >= 0.1 dB | 0.379 dB | tt | extracted core | met |
+| atten | function, smallest step at 2 GHz | >= 0.1 dB | 0.325 dB | ss_hot | extracted core | met |
+| atten | insertion_loss, reference state | <= 6.0 dB | 4.49 dB | ss_hot | extracted core | met |
+| atten | rms_error, 63 states, 1 to 3 GHz | <= 0.6 dB | 0.453 dB | ff_cold | extracted core | met |
+| atten | rms_error_mismatch, 10 samples | <= 0.6 dB | 0.246 dB | tt sample 8 | extracted core | met |
+| atten | added_phase | <= 6.0 deg | 3.19 deg | ss_cold | extracted core | met |
+| atten | input_match, worst \|S11\| | < -10 dB | -12.84 dB | ff_cold | extracted core | met |
+| atten | output_match, worst \|S22\| | < -10 dB | -12.51 dB | ss_hot | extracted core | met, under -12 dB at every corner |
+| atten | input_p1db, reference state, 2 GHz | >= +5 dBm | +18.65 dBm | ff_hot | extracted core | met |
+| atten | input_p1db_stretch | >= +8 dBm | +18.65 dBm | ff_hot | extracted core | stretch, met |
+| atten | supply_sideband, S21 estimate | <= -50 dBc | -54.50 dBc | ss_hot | extracted core | met |
+| atten | supply_sideband_transient | <= 3 dB | 0.83 dB | tt | extracted core | met |
 | atten | quiescent_current | <= 1 uA | 0.0026 uA | tt | extracted core | met |
-| atten | settling_stretch | <= 40 ns | 35.5 ns | ss_cold | extracted core | stretch, met |
-| atten | model_agreement, 64 states at 2 GHz | <= 0.2 dB | 0.0302 dB | ff_hot | model against extracted core | met |
+| atten | settling_stretch | <= 40 ns | 22.5 ns | ss_cold | extracted core | stretch, met |
+| atten | model_agreement, 64 states at 2 GHz | <= 0.2 dB | 0.0333 dB | ff_hot | model against extracted core | met |
 | atten_core | section_function, atten_8 step at 2 GHz | 7.6 to 8.4 dB | 7.90 to 8.14 dB | ff_hot, ff_cold | extracted | met |
-| atten_core | driver_function, rail error 40 ns after each edge | <= 10 % | 7.97 % | ss_cold | extracted | met |
-| crossings | function | >= 0.1 dB | 0.369 dB | ff_cold_phigh | extracted core | met |
-| crossings | insertion_loss | <= 6.0 dB | 3.67 dB | ss_hot_plow | extracted core | met |
-| crossings | rms_error | <= 0.6 dB | 0.940 dB | ff_cold_phigh | extracted core | pending, 0.757 dB at ss_hot_plow |
-| crossings | added_phase | <= 6.0 deg | 8.89 deg | ff_cold_phigh | extracted core | pending, 8.28 deg at ss_hot_plow |
-| crossings | input_match | < -10 dB | -13.57 dB | ss_hot_plow | extracted core | met |
-| crossings | output_match | < -10 dB | -15.25 dB | ss_hot_plow | extracted core | met |
+| atten_core | driver_function, rail error 40 ns after each edge | <= 10 % | 0.63 % | ss_cold | extracted | met |
+| atten_core | pair_function, 16 dB bit of two atten_8t at 2 GHz | 15.6 to 16.8 dB | 16.15 to 16.40 dB | ff_cold, ss_hot | extracted | met |
+| crossings | function | >= 0.1 dB | 0.365 dB | ff_cold_phigh | extracted core | met |
+| crossings | insertion_loss | <= 6.0 dB | 4.40 dB | ss_hot_plow | extracted core | met |
+| crossings | rms_error | <= 0.6 dB | 0.449 dB | ff_cold_phigh | extracted core | met |
+| crossings | added_phase | <= 6.0 deg | 4.47 deg | ff_cold_phigh | extracted core | met |
+| crossings | input_match | < -10 dB | -13.50 dB | ss_hot_plow | extracted core | met |
+| crossings | output_match | < -10 dB | -12.68 dB | ss_hot_plow | extracted core | met |
 
-The measurement and model tests gave 357 passed, 0 failed, with one listed
+The measurement and model tests gave 406 passed, 0 failed, with one listed
 miss (the repeated extraction of atten_8, signoff/pending row E3). The
 planted faults were all caught: the 4 dB section's Cc entered ten times
 too wide fails added_phase, the 2 dB driver with swapped outputs fails
@@ -90,39 +102,53 @@ function and, since the model does not share the slip, model_agreement,
 and atten_8's layout script without its MIM fails LVS. What is open, and
 why, is listed in signoff/pending. The datasheet is doc/datasheet.rst.
 
-The whole run took 34 minutes (2047 s) on 8 cores, over the 30 minutes
-that CI is held to (signoff/pending row F2). atten's benches take 1556 s,
-bound by the sideband transient, and its faults another 343 s after it.
-The wall time of one run of each bench, the longest over its corners in
-that CI run (one thread each, with the other runs in parallel), is given
-in the following table.
+Outside CI, on the same circuit (commit b35a884, extracted core), the four
+further crossings of `make crossings-record` gave 0.409 dB of RMS error at
+worst (ff_cold_lowv) and 4.03 deg of added phase (ff_hot_phigh), and ten
+fixed-seed mismatch samples at ss_cold gave 0.455 dB at worst (sparams
+bench with `--samples 10`, run "mismatch-b35a884").
+
+The tracking bit has two costs. The insertion loss at ss_hot grew from
+3.71 to 4.49 dB, and the supply sideband estimate from -76.3 to -54.5 dBc
+at ss_hot, because the gates of the always-on balance switches sit on VDD
+through their resistors and follow its ripple.
+
+The whole run took 25 minutes (1473 s) on 8 cores. atten's benches took
+989 s and its faults 415 s after them, and atten_core and crossings ran
+beside them. The wall time of one run of each bench, the longest over its
+corners in that CI run (one thread each, with the other runs in
+parallel), is given in the following table.
 
 | Bench | Runs in CI | Time of one run |
 |-------|------------|-----------------|
-| states | 5 corners, and 5 more for a fault | 97 s |
-| sparams | 5 corners and 10 mismatch samples, and 5 more for a fault | 104 s |
-| p1db | 5 corners | 169 s |
-| sideband | 5 corners | 7 s |
-| sideband_tran | tt | 1356 s |
-| iq | tt | 45 s |
-| settle | 5 corners | 154 s |
-| model | 5 corners, and 5 more for a fault | 150 s (sections, fit, transistor chain and model chain) |
-| section (atten_core) | 5 corners | 1 s, after the extraction |
-| driver (atten_core) | 5 corners | 31 s |
-| states and sparams (crossings) | 3 corners each | 122 s at the most |
+| states | 5 corners, and 5 more for a fault | 195 s |
+| sparams | 5 corners and 10 mismatch samples, and 5 more for a fault | 228 s |
+| p1db | 5 corners | 419 s |
+| sideband | 5 corners | 11 s |
+| sideband_tran | tt | 507 s (estimate, then the two copies side by side) |
+| iq | tt | 89 s |
+| settle | 5 corners | 447 s |
+| model | 5 corners, and 5 more for a fault | 215 s (sections, fit, transistor chain and model chain) |
+| section (atten_core) | 5 corners | 9 s, after the extraction |
+| section_16 (atten_core) | 5 corners | 4 s, after the extraction |
+| driver (atten_core) | 5 corners | 170 s |
+| states and sparams (crossings) | 3 corners each | 234 s at the most |
 
-The sideband transient takes most of the run, and atten's faults start
-only once it has finished. It uses the sparse solver, at about twice KLU's
-time, because KLU leaves noise of the size of the S21 differences in the
-estimate (doc/failures.rst section 13).
+All three chain configurations run on the sparse solver, because KLU
+stalls the operating points of the extracted atten_8t (doc/failures.rst
+section 19 and signoff/chain.toml). The sideband transient runs each
+copy's transient on KLU in a run of its own, which KLU finishes, and
+keeps the S21 estimate on the sparse solver (doc/failures.rst section 26).
 
 ## 3. Use
 
 The main job runs the states, sparams, p1db, sideband, iq and settle
 benches on the whole chain at the typical corner, in parallel, and prints
-the results table. The sideband transient takes about 19 CPU-minutes on its
-own and runs in CI and in the sideband targets below. On 8 cores it took
-1 minute 43 s (3 minutes 56 s of CPU) with the tree of run "ci-49ed536".
+the results table. The sideband transient (about 8.5 minutes of wall time
+in run "ci-8e6d4c0") runs in CI and in the sideband targets below, not
+here. On 8 cores make typical took 1 minute 43 s (3 minutes 56 s of CPU)
+with the tree of run "ci-49ed536", before the chain moved to the sparse
+solver, and it was not timed again.
 
     make typical
 
@@ -145,11 +171,11 @@ doc/section_terms.rst.
 | make crossings-record | states and sparams at four more crossings (signoff/records/crossings_more.toml) |
 | make sideband-tenth | the sideband transient at a tenth of the ripple, whose sideband must fall by 20 dB |
 | make sideband-tight | the sideband transient at tight settings (gear, reltol 1e-5, 1/64 carrier-period step) |
-| make compensation | the 16 dB bit's added phase with and without the Cc of atten_8, schematic, tt |
+| make compensation | the 16 dB bit's added phase with and without the CC, MCA and MCB of atten_8t, schematic, tt |
 | make model-record | the model bench at MODEL_CORNER (default tt), then the Verilog-A chain over the 64 states from 0.5 to 4 GHz (build/records/model_sweep) and a Touchstone file for each state (build/touchstone) |
 | make datasheet-plots RUN=NAME | the datasheet curves in doc/ from the sparams runs of a signoff run (SPARAMS, default build/signoff/atten/spec/sparams) and the model record |
-| make section-terms CELL=8 | atten_8 alone at the five corners and seven crossings, its step and added phase split into their terms (CELL 4 or 2, VIEW=schematic for the schematic) |
-| make section-wiring | the fixed shunt-arm resistance and bridge capacitance of the extracted atten_8 that section-terms uses |
+| make section-terms CELL=8 | atten_8 alone at the five corners and seven crossings, its step and added phase split into their terms (CELL 8t, 4 or 2, VIEW=schematic for the schematic; CELL=8t also gives the drawn overhead at tt) |
+| make section-wiring | the fixed shunt-arm resistance and bridge capacitance of the extracted atten_8 that section-terms uses (CELL=8t for atten_8t, with its series-arm and port wiring) |
 | make section-pair | the 16 dB pair with its link at the 12 cases, worst \|S11\| and \|S22\| of both states from 1 to 3 GHz (PAIR_VIEW=schematic for the schematic) |
 | make chain-bits | sparams of the chain at the same 12 cases and its error split by bit |
 | make centre-baseline | sparams at the five corners and the seven crossings into build/centre/signoff, the run folders of make centre |
@@ -179,44 +205,38 @@ cells and solver setting.
 The first design figure is the phase compensation of the 16 dB bit. The
 section phase equations and the sizing of every Cc are derived in
 xschem/sections.rst, and `make compensation` shows the 16 dB bit with and
-without the Cc of atten_8 (schematic, tt).
+without the CC, MCA and MCB of atten_8t (schematic, tt).
 
 The pads and every Cc were centred on the chain with the extracted
-atten_8, from a linear model of all 64 states at the five corners and the
-three crossings, with the five corners held first (doc/failures.rst
-sections 9 and 12). scripts/centre.tcl (make centre) builds that model from
-copies of signoff's sparams run folders, with its knobs (the instance
-parameters that it varies) read from a file, and judges every case with
-the figures of scripts/sparams_post.tcl. A centring over all twelve cases
-together (doc/failures.rst section 21) balanced the two locked crossings at
-0.845 dB and 8.4 deg without meeting either row, at the cost of margin at
-tt and ss_hot, and was not applied. The drawn atten_8 carries about 67 fF of wiring
-across MS1 and 107 to 137 fF across each half of its stack, so its Cc is
-18.26 um square.
+sections, from a linear model of all 64 states over many cases judged
+together (doc/failures.rst sections 9, 12, 21 and 22). scripts/centre.tcl
+(make centre) builds that model from copies of signoff's sparams run
+folders, with its knobs (the instance parameters that it varies) read from
+scripts/centre.knobs, and judges every case with the figures of
+scripts/sparams_post.tcl.
 
-At the crossings the chain misses rms_error and added_phase. The step of
-a switched T section follows the switch on resistance, which does not
-scale with the passives, and the lag of Cc scales with R1 times Cc while
-the lead it cancels does not. doc/section_terms.rst splits these errors:
-at every crossing the 16 dB bit sets both rows, and in atten_8 the shunt
-arm's resistance, the reference state's loss and the lead across MS1
-against the lag of R1 times Cc each give about a third of the phase error
-at 3 GHz, while the shunt arm gives most of the step error at 1 GHz.
-Ten recorded attempts (doc/failures.rst sections 9, 12 and 16 to 21)
-tried sizes and then structures. Balanced always-on series switches in
-the R1 arms and a switched MOS capacitance at each port made atten_8's
-errors track the process (step spread 0.26 dB and phase spread 2.04 deg
-over the 12 cases when drawn, against 0.81 dB and 5.77 deg), but the drawn
-cell added 0.6 dB of reference loss and 5.7 deg of phase offset, which put
-the chain at 6.81 dB of insertion loss and 18 deg of added phase at the
-five corners. The cell before the change therefore stands, and both
-crossing rows stay in signoff/pending with their figures.
+The crossings of process and passives set the accuracy. The step of a
+plain switched T section follows its switches' on resistance, which does
+not scale with the passives, and the lag of its Cc scales with R1 times Cc
+while the lead it cancels does not. doc/section_terms.rst splits these
+errors by term and the chain's error by bit, and at every crossing the
+16 dB bit set both rows. Ten attempts (doc/failures.rst sections 9, 12 and
+16 to 21) tried sizes and structures, and the structure that tracked cost
+too much loss in three sections. In the present design it sits in the
+16 dB bit alone (atten_8t, attempt 11, section 22). Its switch widths were
+centred on the chain over the five corners and the three locked
+crossings, and then R2, CC and the three inductors around the bit were
+centred on the extraction. The drawn cell (section 23) keeps MS1 between
+the port spines, and its overhead over the schematic is about 0.77 dB and
+-4.8 deg for the pair at tt, which the centring absorbs. atten_8 keeps the
+8 dB bit with its plain structure and an 18.26 um square Cc.
 
 The Verilog-A model in model/ has one module for each section type (a pi of
 R, L and C whose elements switch with the state pin) and one for the
 inductor. The model bench (scripts/model_bench.tcl, a command bench in
 signoff/atten.toml) simulates each section alone in both states at the
-corner, loaded by its driver as in the chain, fits the elements over 1 to
+corner, loaded by its driver as in the chain (atten_8t in a deck of its
+own, benches/model_sections_16.sp), fits the elements over 1 to
 3 GHz, and compares the Verilog-A chain with the transistor chain over the
 64 states at 1, 2 and 3 GHz. The fault drive2_swapped_model plants the
 2 dB driver swap, which the model does not share, and fails
