@@ -76,103 +76,15 @@ set mim_reach_y 0.2
 set mim_offset  0.73
 set mim_inset   0.195
 
-load atten_8t -silent
+set cell atten_8t
+load $cell -silent
 snap internal
 
+source [file join [file dirname [info script]] lib draw.tcl]
+
 # ==============================================================================
-#  Drawing helpers
+#  Drawing helpers of this cell
 # ==============================================================================
-
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3f $x1]um [format %.3f $y1]um [format %.3f $x2]um [format %.3f $y2]um
-    paint $layer
-}
-
-# Stacked vias from met1 up to the named metal over one box, with every
-# metal of the stack 0.1 um wider than the cuts' box
-proc stack {top x1 y1 x2 y2} {
-    set levels {metal1 via1 metal2 via2 metal3 via3 metal4}
-    set last [lsearch $levels $top]
-    foreach layer [lrange $levels 0 $last] {
-        if {[string match metal* $layer]} {
-            rect $layer [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-        }
-    }
-    foreach layer [lrange $levels 0 $last] {
-        if {[string match via* $layer]} {
-            rect $layer $x1 $y1 $x2 $y2
-        }
-    }
-}
-
-proc pin {name layer x y} {
-    box [format %.3f [expr {$x - 0.2}]]um [format %.3f [expr {$y - 0.2}]]um \
-        [format %.3f [expr {$x + 0.2}]]um [format %.3f [expr {$y + 0.2}]]um
-    label $name c $layer
-    port make
-}
-
-# Tap strip with its contacts, li and met1
-proc tap_strip {diffusion contact x1 y1 x2 y2 {metal 1}} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set yc [expr {($y1 + $y2) / 2}]
-        set xa [expr {$x1 + 0.2}]
-        set xb [expr {$x2 - 0.2}]
-        rect $contact $xa [expr {$yc - 0.085}] $xb [expr {$yc + 0.085}]
-        rect locali [expr {$xa - 0.1}] [expr {$yc - 0.185}] [expr {$xb + 0.1}] [expr {$yc + 0.185}]
-        if {$metal} {
-            rect metal1 [expr {$xa - 0.1}] [expr {$yc - 0.185}] [expr {$xb + 0.1}] [expr {$yc + 0.185}]
-            rect viali $xa [expr {$yc - 0.085}] $xb [expr {$yc + 0.085}]
-        }
-    } else {
-        set xc [expr {($x1 + $x2) / 2}]
-        set ya [expr {$y1 + 0.2}]
-        set yb [expr {$y2 - 0.2}]
-        rect $contact [expr {$xc - 0.085}] $ya [expr {$xc + 0.085}] $yb
-        rect locali [expr {$xc - 0.185}] [expr {$ya - 0.1}] [expr {$xc + 0.185}] [expr {$yb + 0.1}]
-        if {$metal} {
-            rect metal1 [expr {$xc - 0.185}] [expr {$ya - 0.1}] [expr {$xc + 0.185}] [expr {$yb + 0.1}]
-            rect viali [expr {$xc - 0.085}] $ya [expr {$xc + 0.085}] $yb
-        }
-    }
-}
-
-# Ring of tap strips on the given centre line
-proc tap_ring {diffusion contact x1 y1 x2 y2 metal} {
-    global tap
-    set h [expr {$tap / 2}]
-    tap_strip $diffusion $contact [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}] $metal
-    tap_strip $diffusion $contact [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}] $metal
-    tap_strip $diffusion $contact [expr {$x1 - $h}] [expr {$y1 + $h}] [expr {$x1 + $h}] [expr {$y2 - $h}] $metal
-    tap_strip $diffusion $contact [expr {$x2 - $h}] [expr {$y1 + $h}] [expr {$x2 + $h}] [expr {$y2 - $h}] $metal
-}
-
-# Generate a kit device centred on (x, y), optionally turned a quarter
-# clockwise, and return its half width and half height
-proc device {generator name x y parameters {turn 0}} {
-    set values [sky130::${generator}_defaults]
-    foreach {key value} $parameters {
-        dict set values $key $value
-    }
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$generator $name {*}$values
-
-    # The generator's cell name carries a suffix of Magic's making, random
-    # in some versions, so the cell takes a name from its instance instead.
-    cellname rename [instance list celldef $name] atten_8t_$name
-    select cell $name
-    if {$turn} {
-        rotate 90
-        select cell $name
-    }
-    lassign [box values] x1 y1 x2 y2
-    set half_w [expr {[magic::i2u [expr {$x2 - $x1}]] / 2.0}]
-    set half_h [expr {[magic::i2u [expr {$y2 - $y1}]] / 2.0}]
-    move to [format %.3f [expr {$x - $half_w}]]um [format %.3f [expr {$y - $half_h}]]um
-    select clear
-    return [list $half_w $half_h]
-}
 
 # Diffusion contact coverage in percent that leaves an odd number of
 # licon cuts along a finger of width w, so that one cut sits on the

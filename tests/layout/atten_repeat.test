@@ -109,7 +109,7 @@ proc extract_each {builds} {
     return $texts
 }
 
-foreach cell {atten_8 atten_drv} {
+foreach cell {atten_8 atten_8t atten_drv} {
     foreach copy {1 2} {
         set gds($cell,$copy) [build $cell [support::path build_$copy]]
     }
@@ -121,6 +121,10 @@ foreach cell {atten_8 atten_drv} {
 
 test repeat-gds-atten-8 {two builds of atten_8 write the same GDS but for its dates} -body {
     same_gds $gds(atten_8,1) $gds(atten_8,2)
+} -result same
+
+test repeat-gds-atten-8t {two builds of atten_8t write the same GDS but for its dates} -body {
+    same_gds $gds(atten_8t,1) $gds(atten_8t,2)
 } -result same
 
 test repeat-gds-atten-drv {two builds of atten_drv write the same GDS but for its dates} -body {
