@@ -180,10 +180,10 @@ doc/section_terms.rst.
 | make chain-bits | sparams of the chain at the same 12 cases and its error split by bit |
 | make centre-baseline | sparams at the five corners and the seven crossings into build/centre/signoff, the run folders of make centre |
 | make centre | the centring of the knobs in CENTRE_KNOBS (default scripts/centre.knobs) over the run folders CENTRE_RUNS: one perturbation run per knob and case at 1, 1.5, 2, 2.5 and 3 GHz, a search on the linear model, and a verify run of every case on the full grid, into build/centre |
-| make layout | build/layout/atten_8.gds and atten_drv.gds from layout/ |
+| make layout | build/layout/atten_8.gds, atten_8t.gds and atten_drv.gds from layout/ |
 | make model | build/model/*.osdi from model/*.va by OpenVAF |
 
-doc/atten_8.png and doc/atten_drv.png are rendered from those GDS files by
+doc/atten_8.png, doc/atten_8t.png and doc/atten_drv.png are rendered from those GDS files by
 `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds CELL doc/CELL.png`.
 
 ## 4. Tools
@@ -205,7 +205,9 @@ cells and solver setting.
 The first design figure is the phase compensation of the 16 dB bit. The
 section phase equations and the sizing of every Cc are derived in
 xschem/sections.rst, and `make compensation` shows the 16 dB bit with and
-without the CC, MCA and MCB of atten_8t (schematic, tt).
+without the CC, MCA and MCB of atten_8t (schematic, tt): its worst added
+phase from 1 to 3 GHz was 0.99 deg with them and 8.71 deg without, on the
+circuit of commit b35a884.
 
 The pads and every Cc were centred on the chain with the extracted
 sections, from a linear model of all 64 states over many cases judged
@@ -257,5 +259,5 @@ under the estimate.
 | doc/section_terms.rst | error terms of the sections and the chain by bit at the corners and crossings |
 | doc/datasheet.rst | the datasheet |
 | doc/attenuation.png, error.png, phase.png, match.png, model_sweep.png | the datasheet curves |
-| doc/atten_8.png, doc/atten_drv.png | the drawn cells |
+| doc/atten_8.png, doc/atten_8t.png, doc/atten_drv.png | the drawn cells |
 | signoff/pending | every row or part not met or not built yet |
