@@ -394,3 +394,26 @@ around the bit take back in the chain (doc/failures.rst section 22). The
 solver scatter of doc/failures.rst section 27 is about 0.08 degrees in
 these figures.
 
+The chain split by bit was run again with the tracking bit in place
+(`make chain-bits`, run "bits-dd4a90a", extracted core). The 16 dB bit's
+single-bit error at 3 GHz now lies between +0.15 and +0.60 dB and -2.02
+and +0.25 degrees over the 12 cases, against +1.02 dB and -6.4 degrees at
+ff_cold_phigh before, and at the three worst crossings the 8 dB bit,
+which keeps the plain structure, leads both rows. The figures at 3 GHz
+are given in the following table.
+
+| Case | RMS (dB) | Largest bit | e8 (dB) | e16 (dB) | Added phase (deg) | p8 (deg) | p16 (deg) |
+|------|----------|-------------|---------|----------|-------------------|----------|-----------|
+| ss_hot_plow | 0.340 | 8 | -0.369 | +0.269 | +3.22 | +2.12 | -0.09 |
+| ff_cold_phigh | 0.449 | 8 | +0.399 | +0.251 | -4.47 | -2.39 | -1.36 |
+| ss_hot_highv_plow | 0.251 | 8 | -0.291 | +0.228 | +2.88 | +1.94 | -0.29 |
+| ff_hot_phigh | 0.335 | 16 | +0.255 | +0.368 | -4.03 | -1.66 | -1.62 |
+| ss_hot | 0.388 | 16 | +0.133 | +0.601 | -3.15 | +0.17 | -2.02 |
+| ff_cold | 0.453 | 16 | +0.059 | +0.153 | -1.28 | -0.11 | +0.13 |
+
+The RMS error and added phase columns are the chain's worst over 1 to
+3 GHz, and "Largest bit" is the bit whose removal cuts the summed RMS
+error the most. At ff_cold and ff_cold_lowv the RMS error peaks at 1 GHz,
+where every bit's step runs high with the low passives (at ff_cold from
++0.08 dB for the 0.5 dB bit to +0.26 dB for the 16 dB bit).
+
