@@ -395,7 +395,7 @@ solver scatter of doc/failures.rst section 27 is about 0.08 degrees in
 these figures.
 
 The chain split by bit was run again with the tracking bit in place
-(`make chain-bits`, run "bits-dd4a90a", extracted core). The 16 dB bit's
+(`make chain-bits`, run "bits-8e6d4c0", extracted core). The 16 dB bit's
 single-bit error at 3 GHz now lies between +0.15 and +0.60 dB and -2.02
 and +0.25 degrees over the 12 cases, against +1.02 dB and -6.4 degrees at
 ff_cold_phigh before, and at the three worst crossings the 8 dB bit,
