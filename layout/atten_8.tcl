@@ -74,46 +74,6 @@ proc switch_fet {name x y width fingers body_side} {
     device sky130_fd_pr__nfet_01v8 $name $x $y $parameters
 }
 
-proc resistor {name x y width length {units 1} {turn 0}} {
-    set generator [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format %.2f $width]]]
-    device $generator $name $x $y [list l $length nx $units guard 0] $turn
-}
-
-proc place {name x y half_w half_h} {
-    select cell $name
-    move to [format %.3f [expr {$x - $half_w}]]um [format %.3f [expr {$y - $half_h}]]um
-    select clear
-}
-
-# Inner and outer reach of a 5.73 um unit's terminal pads from its centre
-proc pad_span {length} {
-    return [list [expr {$length / 2 - 0.025}] [expr {$length / 2 + 2.02}]]
-}
-
-# Row of 5.73 um res_high_po units on the line y, reaching from edge towards
-# side (1 east, -1 west), with the upper pads stacked up to the metal upper
-# and the lower pads up to lower. Returns its centre x, half width and half
-# height.
-proc unit_row {name edge side y length units upper lower} {
-    global unit_pitch pad_half
-    lassign [resistor $name 0 0 5.73 $length $units] half_w half_h
-    set x [expr {$edge + $side * $half_w}]
-    place $name $x $y $half_w $half_h
-    lassign [pad_span $length] lo hi
-    for {set j 0} {$j < $units} {incr j} {
-        set xu [expr {$x + ($j - ($units - 1) / 2.0) * $unit_pitch}]
-        stack $upper [expr {$xu - $pad_half + 0.15}] [expr {$y + $lo + 0.15}] \
-            [expr {$xu + $pad_half - 0.15}] [expr {$y + $hi - 0.15}]
-        stack $lower [expr {$xu - $pad_half + 0.15}] [expr {$y - $hi + 0.15}] \
-            [expr {$xu + $pad_half - 0.15}] [expr {$y - $lo - 0.15}]
-    }
-    return [list $x $half_w $half_h]
-}
-
-proc via_at {top x y} {
-    stack $top [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
 # met2 path through the given points, one segment at a time
 proc path2 {args} {
     global route

@@ -158,27 +158,7 @@ proc decks::write {path text} {
 
 # Runs a deck in the run folder as NAME.sp with its log in NAME.log.
 proc decks::run {deck run name args} {
-    variable failures
-    decks::write [file join $run $name.sp] [decks::compose $deck {*}$args]
-
-    set log [file join $run $name.log]
-    set here [pwd]
-    cd $run
-    set status [catch {exec ngspice -b $name.sp >$log 2>@1} message options]
-    cd $here
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "ngspice exited with status [lindex $code 2] on $deck (see $log)"
-        }
-        error "ngspice did not run on $deck: $message"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp $failures $text found]} {
-        error "ngspice reported '[string trim $found]' on $deck (see $log)"
-    }
+    decks::finish [decks::start $deck $run $name {*}$args]
 }
 
 # ------------------------------------------------------------------------------
