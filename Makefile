@@ -70,8 +70,8 @@ signoff: netlist layout model
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Main job: the chain at typical, the results table
-# The sideband transient (about 8.5 minutes of wall time) runs in CI and in the
-# sideband targets, not here.
+# The sideband transient (about 9.5 minutes of wall time) runs in CI and
+# in the sideband targets, not here.
 typical: netlist layout
 	mkdir -p build/records
 	signoff sim signoff/atten.toml $(TYPICAL_BENCHES) --corner tt --samples 0 -j $$(nproc) \

@@ -57,7 +57,7 @@ The pins are listed in the following table.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` in a fresh clone of
-commit 8e6d4c0 on 2026-12-24 (run "ci-8e6d4c0"), with shared/ beside it
+commit 1aefdaf on 2026-12-24 (run "ci-1aefdaf"), with shared/ beside it
 and an empty HOME. It exited 0 with atten, atten_core and crossings all
 signed off (SIGNOFF PASS). atten_8, atten_8t and atten_drv are simulated
 from their extraction (the two sections with wire resistance), and the
@@ -113,26 +113,34 @@ The tracking bit has two costs. The insertion loss at ss_hot grew from
 at ss_hot, because the gates of the always-on balance switches sit on VDD
 through their resistors and follow its ripple.
 
-The whole run took 25 minutes (1473 s) on 8 cores. atten's benches took
-989 s and its faults 415 s after them, and atten_core and crossings ran
-beside them. The wall time of one run of each bench, the longest over its
-corners in that CI run (one thread each, with the other runs in
-parallel), is given in the following table.
+The whole run took 30 minutes (1791 s) on 8 cores, against 25 minutes
+(1473 s) for run "ci-8e6d4c0" of the same circuit an hour earlier, whose
+figures agree with these to the last printed digit but for extraction
+scatter of 0.0002 dB and 0.0014 deg. CI time therefore sits at the
+30 minutes that it aims at, with no margin in the slower run. atten's
+benches took 1222 s and its faults 474 s after them, and atten_core and
+crossings ran beside them. The wall time of one run of each bench, the
+longest over its corners in run "ci-1aefdaf" (one thread each, with the
+other runs in parallel), is given in the following table.
 
 | Bench | Runs in CI | Time of one run |
 |-------|------------|-----------------|
-| states | 5 corners, and 5 more for a fault | 195 s |
-| sparams | 5 corners and 10 mismatch samples, and 5 more for a fault | 228 s |
-| p1db | 5 corners | 419 s |
-| sideband | 5 corners | 11 s |
-| sideband_tran | tt | 507 s (estimate, then the two copies side by side) |
-| iq | tt | 89 s |
-| settle | 5 corners | 447 s |
-| model | 5 corners, and 5 more for a fault | 215 s (sections, fit, transistor chain and model chain) |
-| section (atten_core) | 5 corners | 9 s, after the extraction |
+| states | 5 corners, and 5 more for a fault | 261 s |
+| sparams | 5 corners and 10 mismatch samples, and 5 more for a fault | 294 s |
+| p1db | 5 corners | 524 s |
+| sideband | 5 corners | 13 s |
+| sideband_tran | tt | 563 s (estimate, then the two copies side by side) |
+| iq | tt | 91 s |
+| settle | 5 corners | 557 s |
+| model | 5 corners, and 5 more for a fault | 241 s (sections, fit, transistor chain and model chain) |
+| section (atten_core) | 5 corners | 6 s, after the extraction |
 | section_16 (atten_core) | 5 corners | 4 s, after the extraction |
-| driver (atten_core) | 5 corners | 170 s |
-| states and sparams (crossings) | 3 corners each | 234 s at the most |
+| driver (atten_core) | 5 corners | 198 s |
+| states and sparams (crossings) | 3 corners each | 277 s at the most |
+
+The settle and p1db transients now run on the sparse solver with the
+rest of the chain, and they and the sideband transient set atten's path
+before its faults.
 
 All three chain configurations run on the sparse solver, because KLU
 stalls the operating points of the extracted atten_8t (doc/failures.rst
@@ -144,8 +152,8 @@ keeps the S21 estimate on the sparse solver (doc/failures.rst section 26).
 
 The main job runs the states, sparams, p1db, sideband, iq and settle
 benches on the whole chain at the typical corner, in parallel, and prints
-the results table. The sideband transient (about 8.5 minutes of wall time
-in run "ci-8e6d4c0") runs in CI and in the sideband targets below, not
+the results table. The sideband transient (about 9.5 minutes of wall time
+in run "ci-1aefdaf") runs in CI and in the sideband targets below, not
 here. On 8 cores make typical took 1 minute 43 s (3 minutes 56 s of CPU)
 with the tree of run "ci-49ed536", before the chain moved to the sparse
 solver, and it was not timed again.
