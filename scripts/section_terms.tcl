@@ -49,66 +49,14 @@ proc terms::wanted {tracking} {
 
 # Figures of one run log, each printed exactly once as "name = number".
 proc terms::read_log {path tracking} {
-    if {![file isfile $path]} {
-        error "run log not found: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set wanted [terms::wanted $tracking]
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $wanted} {
-            continue
-        }
-        if {[dict exists $figures $name]} {
-            error "$path: $name printed twice"
-        }
-        dict set figures $name [metrics::number $value "$path: $name"]
-    }
-    set missing [lmap name $wanted {
-        if {[dict exists $figures $name]} continue
-        set name
-    }]
-    if {[llength $missing] > 0} {
-        error "$path: figures missing: [join $missing {, }]"
-    }
-    return $figures
+    return [metrics::read_figures $path [terms::wanted $tracking]]
 }
 
 # Wiring constants and drawn overhead of atten_8t, as make section-wiring
 # CELL=8t writes them.
 proc terms::read_wiring {path} {
     variable wiring_figures
-    if {![file isfile $path]} {
-        error "wiring record not found: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set wiring [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $wiring_figures} {
-            continue
-        }
-        if {[dict exists $wiring $name]} {
-            error "$path: $name given twice"
-        }
-        dict set wiring $name [metrics::number $value "$path: $name"]
-    }
-    foreach name $wiring_figures {
-        if {![dict exists $wiring $name]} {
-            error "$path: $name not given"
-        }
-    }
+    set wiring [metrics::read_figures $path $wiring_figures]
     foreach name {wire_ohm wire_ff arm_ohm port_ff} {
         if {[dict get $wiring $name] < 0.0} {
             error "$path: $name must not be negative"

@@ -11,31 +11,6 @@ namespace eval wiring {
     variable port_figures {il_ref_db_2ghz phase_deg_3ghz}
 }
 
-# Figures of a terms_wiring run log, each printed exactly once.
-proc wiring::read_log {path names} {
-    if {![file isfile $path]} {
-        error "run log not found: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $names} {
-            if {[dict exists $figures $name]} {
-                error "$path: $name printed twice"
-            }
-            dict set figures $name [metrics::number $value "$path: $name"]
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "$path: $name not printed"
-        }
-    }
-    return $figures
-}
-
 # Capacitance between the pieces of each pair of nets inside one subcircuit,
 # as a dict keyed by the pair.
 proc wiring::capacitances {path cell pairs} {
@@ -100,8 +75,8 @@ proc wiring::main {arguments} {
     if {$cell eq "atten_8t"} {
         lappend names {*}$port_figures
     }
-    set extracted [wiring::read_log $extracted_log $names]
-    set schematic [wiring::read_log $schematic_log $names]
+    set extracted [metrics::read_figures $extracted_log $names]
+    set schematic [metrics::read_figures $schematic_log $names]
     set shunt [expr {[dict get $extracted shunt_path_ohm] - [dict get $schematic shunt_path_ohm]}]
     set series [expr {[dict get $extracted series_path_ohm] - [dict get $schematic series_path_ohm]}]
     if {$cell eq "atten_8"} {

@@ -463,6 +463,36 @@ proc metrics::number {text label} {
     return [expr {double($text)}]
 }
 
+# Figures of a log or record, each given exactly once as "name = number",
+# for the names asked for; other lines are passed over.
+proc metrics::read_figures {path names} {
+    if {![file isfile $path]} {
+        error "file not found: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                || $name ni $names} {
+            continue
+        }
+        if {[dict exists $figures $name]} {
+            error "$path: $name printed twice"
+        }
+        dict set figures $name [metrics::number $value "$path: $name"]
+    }
+    set missing [lmap name $names {
+        if {[dict exists $figures $name]} continue
+        set name
+    }]
+    if {[llength $missing] > 0} {
+        error "$path: figures missing: [join $missing {, }]"
+    }
+    return $figures
+}
+
 # The spec holds option name, kind (number, count or text) and default. An
 # empty default marks a required option and "-" an optional one.
 proc metrics::parse_command_line {arguments spec usage} {
