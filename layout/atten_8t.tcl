@@ -304,14 +304,7 @@ proc strap_switch {x y fingers finger_w half_w combs {body_side gt}} {
     rect metal1 [expr {$ring_x - 0.115}] [expr {$y - $half_l - $below}] [expr {$ring_x + 0.115}] [expr {$y + $half_l + $above}]
 
     # gate bars and strap
-    set strap_x [expr {$x + $half_w + 0.6}]
-    set first [expr {$x - $last + $sd_pitch / 2 - 0.145}]
-    foreach sign {1 -1} {
-        set y1 [expr {$y + $sign * ($half_l + 0.16)}]
-        set y2 [expr {$y + $sign * ($half_l + 0.39)}]
-        rect metal1 $first [expr {min($y1, $y2)}] [expr {$strap_x + 0.15}] [expr {max($y1, $y2)}]
-    }
-    rect metal1 [expr {$strap_x - 0.15}] [expr {$y - $half_l - 0.39}] [expr {$strap_x + 0.15}] [expr {$y + $half_l + 0.39}]
+    set strap_x [gate_strap $x $y $half_w $half_l $last]
     return [list $bottom $top $strap_x $spine_in]
 }
 

@@ -136,3 +136,19 @@ proc unit_row {name edge side y length units upper lower} {
 proc via_at {top x y} {
     stack $top [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
+
+# Gate bars above and below the fingers of a switch centred on (x, y), whose
+# outer strips lie last from its centre, joined by a met1 strap east of it.
+# Returns the strap's x.
+proc gate_strap {x y half_w half_l last} {
+    global sd_pitch
+    set strap_x [expr {$x + $half_w + 0.6}]
+    set first [expr {$x - $last + $sd_pitch / 2 - 0.145}]
+    foreach sign {1 -1} {
+        set y1 [expr {$y + $sign * ($half_l + 0.16)}]
+        set y2 [expr {$y + $sign * ($half_l + 0.39)}]
+        rect metal1 $first [expr {min($y1, $y2)}] [expr {$strap_x + 0.15}] [expr {max($y1, $y2)}]
+    }
+    rect metal1 [expr {$strap_x - 0.15}] [expr {$y - $half_l - 0.39}] [expr {$strap_x + 0.15}] [expr {$y + $half_l + 0.39}]
+    return $strap_x
+}
