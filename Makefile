@@ -20,7 +20,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots section-terms section-wiring section-pair chain-bits centre-baseline centre clean
+.PHONY: all netlist layout model test signoff typical ci compensation crossings-record sideband-tenth sideband-tight model-record datasheet-plots section-terms section-wiring section-pair chain-bits centre-baseline centre flow glitch-fault clean
 
 all: netlist layout model
 
@@ -49,12 +49,40 @@ build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# atten_ctrl placed and routed by ORFS, and its transistor netlist
+flow: build/flow/atten_ctrl.spice
+
+build/flow/atten_ctrl.spice: rtl/atten_ctrl.sv $(wildcard flow/*) scripts/flow.tcl
+	tclsh scripts/flow.tcl
+
+# Catch of the planted LE fault by the glitch row, once at tt: a copy of the
+# sources with the patch, its own flow, and the glitch bench (about 15
+# minutes). signoff sim exits 1 when a row misses, so the figure is read.
+FAULT_COPY := build/glitch_fault
+glitch-fault:
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)/tree
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(FAULT_COPY)/tree
+	cd $(FAULT_COPY)/tree && patch -p1 --quiet < tests/faults/atten_ctrl_le_direct.patch
+	$(MAKE) -C $(FAULT_COPY)/tree netlist layout model flow > $(FAULT_COPY)/build.log 2>&1 \
+	  || { cat $(FAULT_COPY)/build.log; exit 1; }
+	cd $(FAULT_COPY)/tree && signoff sim signoff/atten.toml glitch --corner tt --samples 0 \
+	  --out build/glitch > ../glitch.log 2>&1; true
+	@value=$$(sed -n 's/^glitch tt: .*glitch_31_32_db=\([-0-9.]*\).*/\1/p' $(FAULT_COPY)/glitch.log); \
+	test -n "$$value" || { cat $(FAULT_COPY)/glitch.log; echo "no glitch_31_32_db in $(FAULT_COPY)/glitch.log"; exit 1; }; \
+	grep '^glitch tt:' $(FAULT_COPY)/glitch.log; \
+	if awk -v value=$$value 'BEGIN { exit !(value > 0.5) }'; then \
+	  echo "caught: glitch_31_32_db = $$value dB under the LE fault, against at most 0.5 dB"; \
+	else \
+	  echo "missed: glitch_31_32_db = $$value dB under the LE fault"; exit 1; \
+	fi
+
 # Measurement tests
 test:
 	tclsh tests/run_tests.tcl
 
 # Sign-off, every configuration
-signoff: netlist layout model
+signoff: netlist layout model flow
 	@mkdir -p build/signoff_logs && rm -f build/signoff_logs/*.status
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -113,15 +141,18 @@ model-record: netlist layout model
 	tclsh scripts/model_record.tcl build/records/model/spec/model/$(MODEL_CORNER) \
 	  build/records/model_sweep build/touchstone
 
-# Datasheet curves into doc/, from the sparams runs of a signoff run of
-# signoff/atten.toml (SPARAMS) and the model record; RUN names that run
+# Datasheet curves into doc/, from the sparams and glitch runs of a signoff
+# run of signoff/atten.toml (SPARAMS, GLITCH) and the model record; RUN
+# names that run
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 SPARAMS ?= build/signoff/atten/spec/sparams
+GLITCH  ?= build/signoff/atten/spec/glitch/tt
 datasheet-plots:
 	@test -n "$(RUN)" || { echo "name the signoff run: make datasheet-plots RUN=NAME"; exit 1; }
 	tclsh scripts/datasheet_plots.tcl --typical $(SPARAMS)/tt/sparams.raw \
 	  $(foreach corner,$(CORNERS),--corner $(corner)=$(SPARAMS)/$(corner)/sparams.raw) \
-	  --sweep build/records/model_sweep/model_sweep.csv --run $(RUN) --out doc
+	  --sweep build/records/model_sweep/model_sweep.csv \
+	  --glitch $(GLITCH)/glitch.raw --unsequenced $(GLITCH)/glitch_unsequenced.raw --run $(RUN) --out doc
 
 # Terms of a switched T section alone at the five corners and seven
 # crossings: CELL is 8, 8t, 4 or 2, VIEW extracted (atten_8 and atten_8t
@@ -246,7 +277,7 @@ centre:
 	tclsh scripts/centre.tcl all --knobs $(CENTRE_KNOBS) --out build/centre --jobs $(CENTRE_JOBS) \
 	  $(CENTRE_OPTIONS) $(CENTRE_RUNS)
 
-ci: netlist layout model test signoff
+ci: netlist layout model flow test signoff
 
 clean:
 	rm -rf build

@@ -12,6 +12,10 @@ p1db: input 1 dB compression of the reference state at 2 GHz
 * section at ss_cold near +16 dBm.
 .options vntol=1e-4 method=gear
 
+* KLU, not the configuration's sparse solver: one signoff sim at tt took
+* 110 s of CPU against 275 s, and p1db_dbm moved from 19.892 to 19.891.
+.options klu
+
 .param vdd=1.8
 .param pin=-10
 .param carrier=2e9

@@ -8,6 +8,10 @@ settle: envelope settling after state changes at 2 GHz
 * Trapezoidal integration gave settle_ns within 0.5 ns of gear at ss_hot.
 .options method=gear
 
+* KLU, not the configuration's sparse solver: one signoff sim at tt took
+* 159 s of CPU against 379 s, with every settle figure the same.
+.options klu
+
 .param vdd=1.8
 .param carrier=2e9
 .param code_from=0

@@ -16,7 +16,9 @@ ripple on that rail gives sidebands more than 54 dB under the carrier.
 
 The main features are listed below.
 
-- 64 states, 0.5 dB LSB, static 1.8 V CMOS state pins, D5 to D0
+- 64 states, 0.5 dB LSB, set through a serial interface (SCLK, SDI,
+  LE, with SDO for a daisy chain) or latched parallel pins, with
+  glitch-free sequencing of every state change
 - RMS attenuation error at most 0.46 dB and added phase at most 3.2 deg
   over 1 to 3 GHz at the five corners, and at most 0.45 dB and 4.5 deg
   where the MOS corner and the passives move apart
@@ -46,6 +48,14 @@ into the complementary pair Vc and Vcn.
           Rdc  |        |         |        |       |      \     /          Rdc
              drv(D3)  drv(D0)   drv(D1)  drv(D4) drv(D2)   drv(D5)
 
+The control logic atten_ctrl drives the six state nets D0 to D5 of the
+chain. It is synthesised SystemVerilog, placed and routed on the kit's
+sky130_fd_sc_hd cells (60 x 60 um).
+
+    SCLK, SDI, LE, PS, P0-P5, RSTN --> [atten_ctrl] --> D0..D5 --> drivers
+                                            |
+                                           SDO
+
 Rdc is about 20 kohm from each port to VSS, which holds the RF path at 0 V
 when the ports are coupled through capacitors. The last inductor, after
 the 16 dB bit, tunes out the port capacitance of the 16 dB end and holds
@@ -55,20 +65,25 @@ core.
 3. Pins
 =======
 
-The pins are listed in the following table.
+The pins of the IP (atten_ip) are listed in the following table.
 
 | Pin   | Type   | Function |
 |-------|--------|----------|
 | RFIN  | RF     | 50 ohm port 1, DC level VSS |
 | RFOUT | RF     | 50 ohm port 2, DC level VSS; the network is symmetric |
-| D0    | input  | 0.5 dB bit, high attenuates |
-| D1    | input  | 1 dB bit |
-| D2    | input  | 2 dB bit |
-| D3    | input  | 4 dB bit |
-| D4    | input  | 8 dB bit |
-| D5    | input  | 16 dB bit |
-| VDD   | supply | 1.62 to 1.98 V, drivers and switch gates |
+| SCLK  | input  | serial clock, data taken on the rising edge, at most 25 MHz |
+| SDI   | input  | serial data, six bits, D5 first |
+| SDO   | output | last bit of the shift register, changed on the falling edge of SCLK |
+| LE    | input  | latch enable; its rising and falling edges apply the word |
+| PS    | input  | 1 takes the word from the shift register, 0 from P0 to P5 |
+| P0-P5 | input  | parallel word, P0 the 0.5 dB bit to P5 the 16 dB bit |
+| RSTN  | input  | asynchronous reset, active low, sets state 63 (31.5 dB) |
+| VDD   | supply | 1.62 to 1.98 V, logic, drivers and switch gates |
 | VSS   | ground | RF and supply ground |
+
+Every logic input is a CMOS input at the VDD level. The chain alone
+(atten_top) has static state pins D0 to D5 in place of the interface, and
+the RF rows of section 5 are simulated on it.
 
 4. Control
 ==========
@@ -107,6 +122,73 @@ that run's sparams bench).
 A state change at the pins takes effect through the drivers and the gate
 resistors, and the output settles within 0.1 dB of its final level in at
 most 22.5 ns (section 5).
+
+4.1 Serial and parallel loading
+-------------------------------
+
+A word is applied in two steps. The rising edge of LE registers the new
+word B, from the shift register when PS is 1 or from P0 to P5 when PS is
+0, and applies A | B, where A is the applied state. That adds every bit
+that B sets and removes none. The falling edge of LE applies B. A bit
+that changes passes only through states between its two end values, so
+the output is never louder than the louder end state. P0 to P5, PS and
+the shift register are read at the rising edge of LE alone, so a change
+of P or PS while LE is high has no effect.
+
+In serial mode the word is shifted in on SDI, D5 first, with six rising
+edges of SCLK while LE is low. SCLK and SDI are ignored while LE is high.
+RSTN low sets the applied state, the registered word and the shift
+register to 63 (31.5 dB), so the IP powers up in its safe state and
+holds it until the first word is latched.
+
+4.2 Daisy chain
+---------------
+
+SDO carries the last bit of the shift register and changes on the falling
+edge of SCLK, so it can drive the SDI of the next channel, which takes it
+on the next rising edge. For N channels, 6 N bits are shifted with the
+word of the last channel first, and one LE pulse applies every channel's
+word at once.
+
+4.3 Timing
+----------
+
+The interface timing is given in the following table. Setup and hold are
+required at the pins, taken by static timing of the routed logic at the
+slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners,
+and rounded up to the values that the flow's constraints hold (run
+"FLOW_RUN", ctrl_flow bench).
+
+| Parameter | Symbol | Min | Max | Unit | Source |
+|-----------|--------|-----|-----|------|--------|
+| SCLK frequency | f_SCLK | | 25 | MHz | constraint |
+| SDI setup to SCLK rising | t_SU,SDI | 2 | | ns | flow, SDI_SETUP_SLOW ns at the slow corner |
+| SDI hold after SCLK rising | t_H,SDI | 2 | | ns | constraint, SDI_HOLD_FAST ns needed at the fast corner |
+| P0-P5 and PS setup to LE rising | t_SU,P | 3 | | ns | flow, P_SETUP_SLOW ns at the slow corner |
+| P0-P5 and PS hold after LE rising | t_H,P | 2 | | ns | constraint, P_HOLD_SLOW ns needed at the slow corner |
+| LE pulse width | t_LE | 50 | | ns | glitch bench, every corner |
+| SCLK idle around LE rising | | 40 | | ns | one SCLK period |
+| SDO delay after SCLK falling | t_SDO | SDO_MIN | SDO_MAX | ns | flow, fast and slow corners, 5 fF |
+| RSTN low pulse | | 10 | | ns | five times the 2 ns of the glitch decks |
+
+4.4 State changes
+-----------------
+
+The glitch bench loads each word on the parallel pins and applies it with
+an LE pulse of 50 ns, at 2 GHz and -10 dBm, with the logic simulated as
+the flow's transistor netlist. A second chain on the same state nets is
+fed the opposite carrier, so that the carrier's envelope and the
+switching transient (video feedthrough) are read apart. The glitch is the
+largest one-period envelope during the change above the louder end
+state. The same changes with every state pin switched at once on the
+chain alone are given beside it (run "CI_RUN").
+
+GLITCH_TABLE
+
+.. figure:: glitch.png
+
+   Output envelope in the change from 31 to 32 at tt, sequenced by
+   atten_ctrl and with every pin at once (run "CI_RUN").
 
 5. Electrical characteristics
 =============================

@@ -78,3 +78,16 @@ listed below with what covers it.
 | G4  | The mismatch run at ss_cold reached 0.504 dB of 0.6 | medium | Judged again with atten_8t in place: 10 fixed-seed samples at ss_cold gave 0.455 dB at worst | a record run of the sparams bench at ss_cold with 10 samples (README section 2) |
 | G5  | A Python writer of section netlists outweighed the sheets | low | The kept variant became the sheet xschem/atten_8t.sch and the writer was removed | the tree |
 
+
+5. Review of the control interface plan
+=======================================
+
+The plan for the serial control interface was reviewed with the accuracy
+plan (F3 and F5 are in section 3). The findings that bear on the control
+logic, its flow and its benches are listed below with what covers them.
+
+| #   | Failing case | Severity | Fix | Coverage |
+|-----|--------------|----------|-----|----------|
+| F1  | Yosys's write_spice writes a dfrtp_1 as q, clk, d, rn, vpwr, vgnd, and ngspice runs the scrambled netlist without a word | high | OpenROAD's write_cdl against the kit's CDL masters writes the routed netlist, and scripts/flow.tcl turns it into build/flow/atten_ctrl.spice with every instance's pins checked against the kit's subcircuits | tests/ctrl/ctrl_netlist.test shifts one word through the transistor netlist at tt and compares SDO and D0 to D5 with Icarus, and checks every flip-flop's pin order |
+| F2  | Serially loaded glitch changes at five corners would take CI to about 40 minutes | high | Words on the parallel pins at the five corners, one serial change at tt, the logic fault aimed at the Icarus bench with its glitch catch a make target, the flow's netlist built once per build, settle and p1db on KLU; the aim of 2 CPU-minutes a corner is missed, because the logic's transistors are evaluated at every step of the carrier | glitch bench at five corners and glitch_serial at tt in CI; make glitch-fault; CPU times in the README (doc/failures.rst sections 28 and 29) |
+| F4  | In parallel mode the falling edge of LE read the live pins, so P written with LE gave the unsequenced change | medium | The rising edge of LE registers the word, and both edges apply from that register | tb/atten_ctrl_tb.sv changes P and PS while LE is high, 2 ns after its rising edge among them (ctrl_logic bench, row ctrl_function); setup and hold to LE in the datasheet's timing table |

@@ -684,3 +684,47 @@ point. This scatter is in the term tables, atten_8's included, and is not
 fixed. The balance share is measured by a step of the cell's vdd pin,
 which also moves the gate capacitance of MS3A and MS3B, so the split
 gives that share for the step alone and leaves its phase in the rest.
+
+28. Glitch read from one output
+===============================
+
+The first glitch deck read the envelope of one chain's output in windows
+of one carrier period. With atten_ctrl as transistors at tt it gave
+1.26 dB for the change from 0 to 63 and 0.75 dB for 31 to 32, against
+0.05 dB for 0 to 63 in the unsequenced deck. The six drivers switching
+at once put a transient of about 24 mV on the output (video
+feedthrough), and the part of it that falls inside a one-period window
+reads as carrier. How much it reads depends on where the edge falls in
+the window, so the two decks, whose edges lie 0.9 ns apart, disagreed on
+the same change. The decks now carry a second chain on the same state
+nets, fed the opposite carrier. Half the difference of the two outputs is
+the carrier alone and half the sum is the transient, which is printed as
+glitch_feedthrough_mv. The sequenced changes then read 0.03 dB at most at
+tt, and 31 to 32 reads 6.16 dB with every pin at once.
+
+29. CPU time of the glitch deck
+===============================
+
+The glitch deck misses the aim of 2 CPU-minutes a corner. The chain
+alone with two copies runs 500 ns of carrier in about 300 s, and the
+logic adds more than that, because its transistors (1,558 in the first
+routed netlist) are evaluated at every 25 ps step of the carrier: 60 ns
+took 88 s of transient with the logic and 10 s without it. These steps
+were taken, each measured at tt:
+
+1. KLU in place of the sparse solver, 2.4 times faster on the chain.
+2. Device bypass, a tenth of the time of the unsequenced deck, with its
+   glitch figures within 0.003 dB.
+3. A clock tree of clkbuf_2 in place of clkbuf_8 and a hold bound of 2 ns
+   on P, PS and RSTN, which took the logic from 1,558 to 1,364
+   transistors (seven delay cells and the large tree buffers removed).
+4. Changes 85 ns apart instead of 100 ns, since every change settles
+   within 14 ns of the falling edge of LE.
+5. The unsequenced deck at tt alone, since it carries no limit.
+6. A step of 50 ps was tried and not kept: it cut a third of the time
+   but moved the 0 to 63 glitch of the unsequenced deck from 0.05 to
+   0.20 dB.
+
+One corner of the glitch bench then took GLITCH_CPU s of CPU (run
+"CI_RUN"). The serial change loads its start state on the parallel pins
+and only the new word over SCLK, which keeps that deck at 420 ns.

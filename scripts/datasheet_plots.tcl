@@ -8,7 +8,8 @@ source [file join $here lib metrics.tcl]
 
 namespace eval datasheet {
     variable usage "datasheet_plots.tcl --typical RAW --corner NAME=RAW\
-        \[--corner NAME=RAW ...\] \[--sweep CSV\] --run NAME --out DIR"
+        \[--corner NAME=RAW ...\] \[--sweep CSV\]\
+        \[--glitch RAW --unsequenced RAW\] --run NAME --out DIR"
 
     variable states       64
     variable lsb          0.5
@@ -21,6 +22,8 @@ namespace eval datasheet {
     variable raw_view     "transistors, extracted core"
     variable model_view   "Verilog-A model"
     variable sweep_header "state,frequency_hz,attenuation_db,relative_phase_deg,s11_db,s22_db"
+    variable glitch_change {31 32}
+    variable glitch_span   {-10e-9 90e-9}
     variable width        800
     variable height       500
 }
@@ -61,7 +64,10 @@ proc datasheet::options {arguments} {
     }
 
     set options [metrics::parse_command_line [concat $rest $typical] \
-        {--out text "" --sweep text - --run text ""} $usage]
+        {--out text "" --sweep text - --glitch text - --unsequenced text - --run text ""} $usage]
+    if {[dict exists $options --glitch] != [dict exists $options --unsequenced]} {
+        error "options --glitch and --unsequenced go together\nusage: $usage"
+    }
 
     set pairs {}
     foreach corner $corners {
@@ -518,7 +524,57 @@ proc datasheet::scratch_folder {} {
     return $folder
 }
 
-proc datasheet::figures {scratch terminal out typical runs sweep run} {
+# Carrier envelope of one change in dB, from a glitch deck's raw file with
+# both chains, as a list of {ns dB} from the rising edge of LE.
+proc datasheet::glitch_envelope {path} {
+    variable glitch_change
+    variable glitch_span
+    set plot [lindex [raw::load $path] 0]
+    set times [raw::real $plot time]
+    lassign [metrics::opposite_halves [raw::real $plot v(out)] [raw::real $plot v(out_opposite)]] carrier
+    set count [metrics::whole_constant $plot word_count]
+    set words {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend words [metrics::whole_constant $plot word_$k]
+    }
+    set index [lsearch -exact [lmap from [lrange $words 0 end-1] to [lrange $words 1 end] {list $from $to}] \
+        $glitch_change]
+    if {$index < 0} {
+        error "$path holds no change [join $glitch_change { to }]"
+    }
+    set rise [expr {[raw::constant $plot first_edge] + $index * [raw::constant $plot edge_spacing]}]
+    lassign $glitch_span before after
+    set points [metrics::sliding_envelope $times $carrier 2e9 [expr {$rise + $before}] \
+        [expr {$rise + $after}] 4]
+    return [lmap point $points {
+        lassign $point time amplitude
+        list [expr {($time - $rise) * 1e9}] [metrics::db20 [expr {$amplitude / 0.1}]]
+    }]
+}
+
+# Envelope of the 31 to 32 change, sequenced by atten_ctrl and with every
+# pin at once
+proc datasheet::glitch_figure {scratch terminal target sequenced unsequenced caption} {
+    set data "# ns sequenced_db unsequenced_db\n"
+    foreach first [datasheet::glitch_envelope $sequenced] second [datasheet::glitch_envelope $unsequenced] {
+        if {$first eq "" || $second eq ""} {
+            error "the two glitch runs hold different time spans"
+        }
+        append data [format "%.4f %.4f %.4f\n" [lindex $first 0] [lindex $first 1] [lindex $second 1]]
+    }
+    set file [file join $scratch glitch.dat]
+    datasheet::write_file $file $data
+
+    set quoted [datasheet::literal $file]
+    set curves [list "$quoted using 1:2 with lines lw 1.5 title 'sequenced by atten_ctrl'" \
+        "$quoted using 1:3 with lines lw 1.5 title 'every pin at once'"]
+    set body [datasheet::template "Time from the rising edge of LE (ns)" "Gain from the 50 ohm source (dB)" \
+        -10:90 -40:-10 {"set key inside right center vertical" "set arrow from 50, graph 0 to 50, graph 1 nohead dt 3 lc 'black'"} $curves]
+    datasheet::render $scratch $terminal glitch $target \
+        [list "Output envelope at 2 GHz, state 31 to 32 (LE falls at 50 ns)" $caption] $body
+}
+
+proc datasheet::figures {scratch terminal out typical runs sweep glitch run} {
     variable raw_view
     variable typical_name
     set raw_caption "$raw_view, corner $typical_name"
@@ -539,6 +595,10 @@ proc datasheet::figures {scratch terminal out typical runs sweep run} {
         lappend written [datasheet::model_sweep $scratch $terminal \
             [file join $out model_sweep.png] $sweep]
     }
+    if {$glitch ne ""} {
+        lappend written [datasheet::glitch_figure $scratch $terminal [file join $out glitch.png] \
+            {*}$glitch "$raw_view and atten_ctrl as transistors, corner $typical_name, run $run"]
+    }
     return $written
 }
 
@@ -557,6 +617,11 @@ proc main {arguments} {
         set sweep [datasheet::load_sweep [dict get $options --sweep]]
     }
 
+    set glitch ""
+    if {[dict exists $options --glitch]} {
+        set glitch [list [dict get $options --glitch] [dict get $options --unsequenced]]
+    }
+
     set out [dict get $options --out]
     file mkdir $out
 
@@ -564,7 +629,7 @@ proc main {arguments} {
     # because its data, scripts and gnuplot logs are needed to find the cause.
     set scratch [datasheet::scratch_folder]
     try {
-        set written [datasheet::figures $scratch $terminal $out $typical $runs $sweep \
+        set written [datasheet::figures $scratch $terminal $out $typical $runs $sweep $glitch \
             [dict get $options --run]]
     } on error {message} {
         error "$message\n(data and gnuplot scripts kept in $scratch)"

@@ -346,6 +346,42 @@ proc metrics::window_amplitudes {samples start step frequency window} {
     return $amplitudes
 }
 
+# Outputs of two chains fed opposite carriers: half their difference is the
+# carrier's response and half their sum the switching transient, returned
+# as {carrier transient}.
+proc metrics::opposite_halves {values opposite} {
+    if {[llength $values] != [llength $opposite]} {
+        error "the two outputs hold [llength $values] and [llength $opposite] points"
+    }
+    set carrier {}
+    set transient {}
+    foreach value $values other $opposite {
+        lappend carrier [expr {0.5 * ($value - $other)}]
+        lappend transient [expr {0.5 * ($value + $other)}]
+    }
+    return [list $carrier $transient]
+}
+
+# Carrier amplitude over one period, at offsets steps of each period from
+# start to stop, as a list of {time amplitude} sorted by the window's end.
+proc metrics::sliding_envelope {times values carrier start stop offsets} {
+    set period [expr {1.0 / $carrier}]
+    set per_period [metrics::samples_per_period $times $carrier]
+    set step [expr {$period / $per_period}]
+    set points {}
+    for {set offset 0} {$offset < $offsets} {incr offset} {
+        set first [expr {$start + $offset * $period / $offsets}]
+        set windows [expr {int(floor(($stop - $first) / $period + 1e-9))}]
+        set samples [metrics::resample $times $values $first $step [expr {$windows * $per_period}]]
+        set index 0
+        foreach amplitude [metrics::window_amplitudes $samples $first $step $carrier $per_period] {
+            incr index
+            lappend points [list [expr {$first + $index * $period}] $amplitude]
+        }
+    }
+    return [lsort -real -index 0 $points]
+}
+
 # ------------------------------------------------------------------------------
 #  Plot bookkeeping
 # ------------------------------------------------------------------------------

@@ -71,6 +71,33 @@ proc good_run {args} {
     png_files [dict get $result folder]
 }
 
+# Glitch runs of the states 63, 31 and 32 on the timeline of the glitch decks.
+# The sequenced run takes each word as LE falls and the unsequenced one as
+# LE rises, with a 3.5 dB bump for 2 ns after the edge.
+proc glitch_run {words how} {
+    set first_edge 10e-9
+    set spacing    100e-9
+    set width      50e-9
+    set step       25e-12
+    set stop [expr {$first_edge + ([llength $words] - 1) * $spacing}]
+    set times [rawgen::time_axis 0.0 $step [expr {int(round($stop / $step)) + 1}]]
+    if {$how eq "sequenced"} {
+        set envelope [rawgen::word_envelope $times 0.1 $first_edge $spacing $words $width]
+    } else {
+        set envelope [rawgen::word_envelope $times 0.1 $first_edge $spacing $words]
+        set envelope [lmap time $times amplitude $envelope {
+            set since [expr {fmod($time - $first_edge, $spacing)}]
+            expr {$time > $first_edge && $since < 2e-9 ? 1.5 * $amplitude : $amplitude}
+        }]
+    }
+    set negated [lmap amplitude $envelope {expr {-$amplitude}}]
+    set outputs [list \
+        v(out)          [rawgen::enveloped_carrier $times 2e9 $envelope] \
+        v(out_opposite) [rawgen::enveloped_carrier $times 2e9 $negated]]
+    set constants [rawgen::glitch_constants $first_edge $spacing $width $words]
+    rawgen::write [support::path glitch_$how.raw] [list [rawgen::outputs_plot $times $outputs $constants]]
+}
+
 # ------------------------------------------------------------------------------
 #  Good runs
 # ------------------------------------------------------------------------------
@@ -83,6 +110,11 @@ test datasheet-plots-sweep {model figure added with a sweep} -body {
     good_run --sweep [sweep_csv]
 } -result {attenuation.png 800x500 error.png 800x500 match.png 800x500\
     model_sweep.png 800x500 phase.png 800x500}
+
+test datasheet-plots-glitch {glitch figure added with both glitch runs} -body {
+    good_run --glitch [glitch_run {63 31 32} sequenced] --unsequenced [glitch_run {63 31 32} unsequenced]
+} -result {attenuation.png 800x500 error.png 800x500 glitch.png 800x500 match.png 800x500\
+    phase.png 800x500}
 
 # ------------------------------------------------------------------------------
 #  Refused inputs
@@ -128,6 +160,34 @@ test datasheet-plots-no-gnuplot {gnuplot not on the search path} -setup {
 } -cleanup {
     set ::env(PATH) $saved_path
 } -result {1 1 {}}
+
+test datasheet-plots-glitch-alone {--glitch without --unsequenced} -body {
+    set result [plots [good_raw] --glitch [glitch_run {63 31 32} sequenced]]
+    list [dict get $result code] [string match {*--glitch and --unsequenced go together*} [dict get $result err]]
+} -result {1 1}
+
+test datasheet-plots-unsequenced-alone {--unsequenced without --glitch} -body {
+    set result [plots [good_raw] --unsequenced [glitch_run {63 31 32} unsequenced]]
+    list [dict get $result code] [string match {*--glitch and --unsequenced go together*} [dict get $result err]]
+} -result {1 1}
+
+# The script keeps its scratch folder on a failure, so TMPDIR is pointed
+# into the test scratch to have it removed with the rest.
+test datasheet-plots-glitch-no-change {glitch run without the change 31 to 32} -setup {
+    set saved_tmpdir [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : ""}]
+    set ::env(TMPDIR) [support::path tmp]
+    file mkdir $::env(TMPDIR)
+} -body {
+    set result [plots [good_raw] --glitch [glitch_run {63 31 30} sequenced] \
+        --unsequenced [glitch_run {63 31 32} unsequenced]]
+    list [dict get $result code] [string match {*holds no change 31 to 32*} [dict get $result err]]
+} -cleanup {
+    if {$saved_tmpdir eq ""} {
+        unset ::env(TMPDIR)
+    } else {
+        set ::env(TMPDIR) $saved_tmpdir
+    }
+} -result {1 1}
 
 support::cleanup
 cleanupTests

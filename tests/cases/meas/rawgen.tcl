@@ -188,3 +188,61 @@ proc rawgen::tanh_stage {times source_peak carrier gain limit} {
 proc rawgen::source_peak {pin_dbm} {
     return [expr {2.0 * sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** ($pin_dbm / 10.0))}]
 }
+
+# ------------------------------------------------------------------------------
+#  Glitch runs
+# ------------------------------------------------------------------------------
+
+# Transient plot of several outputs, vectors given as a list of name and
+# values.
+proc rawgen::outputs_plot {times vectors constants} {
+    set columns [list [list time time $times]]
+    foreach {name values} $vectors {
+        lappend columns [list $name voltage $values]
+    }
+    dict for {constant value} $constants {
+        lappend columns [list $constant notype [lrepeat [llength $times] $value]]
+    }
+    return [dict create plotname "Transient Analysis" flags real vectors $columns]
+}
+
+# Constant vectors of a glitch deck for the words in their order.
+proc rawgen::glitch_constants {first_edge spacing width words} {
+    set constants [dict create first_edge $first_edge edge_spacing $spacing \
+        le_width $width word_count [llength $words]]
+    set index 0
+    foreach word $words {
+        dict set constants word_$index $word
+        incr index
+    }
+    return $constants
+}
+
+# Output envelope of a series of words, full_scale less 0.5 dB a step of the
+# word. Change k (from word k - 1 to word k) takes effect delay after its LE
+# rising edge at first_edge + (k - 1) spacing.
+proc rawgen::word_envelope {times full_scale first_edge spacing words {delay 0.0}} {
+    set last [expr {[llength $words] - 1}]
+    set levels [lmap word $words {expr {$full_scale * 10.0 ** (-0.5 * $word / 20.0)}}]
+    set envelope {}
+    foreach time $times {
+        set change [expr {int(floor(($time - $first_edge - $delay) / $spacing + 1e-9)) + 1}]
+        set change [expr {min(max($change, 0), $last)}]
+        lappend envelope [lindex $levels $change]
+    }
+    return $envelope
+}
+
+# Carrier of the given envelope, one value a time point, plus an optional
+# common-mode waveform.
+proc rawgen::enveloped_carrier {times carrier envelope {common {}}} {
+    variable pi
+    if {[llength $common] == 0} {
+        set common [lrepeat [llength $times] 0.0]
+    }
+    set values {}
+    foreach time $times amplitude $envelope offset $common {
+        lappend values [expr {$amplitude * cos(2.0 * $pi * $carrier * $time) + $offset}]
+    }
+    return $values
+}

@@ -1,0 +1,10 @@
+# ==============================================================================
+#  post_cts.tcl  timing repair once the clock tree is built
+# ==============================================================================
+
+set ::clock_tree_built 1
+source $::env(CTRL_SDC_FILE)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

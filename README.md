@@ -44,14 +44,35 @@ sections with wire resistance. Their well junctions, which Magic extracts
 only as linear capacitance, sit in atten_8_wells and atten_8t_wells beside
 each instance. The inductors and the other sections stay schematic.
 
-The pins are listed in the following table.
+The control logic atten_ctrl (rtl/atten_ctrl.sv) takes a word over a
+serial interface or from parallel pins and drives the six state nets. The
+rising edge of LE registers the new word B and applies the OR of the
+applied state and B, and the falling edge applies B, so every change
+passes only through states that are quieter than its louder end. It is
+placed and routed on sky130_fd_sc_hd by the OpenROAD flow (flow/, make
+flow), and the routed netlist, written by OpenROAD's write_cdl, is what the
+IP level (spice/atten_ip.spice) simulates as transistors.
+
+    SCLK SDI LE PS P0-P5 RSTN -> [atten_ctrl] -> D0..D5 -> [atten_top] RFIN/RFOUT
+                                      |
+                                     SDO
+
+The pins of the IP, atten_ip, are listed in the following table. The
+chain alone, atten_top, has the static state pins D0 to D5 in place of
+the interface, and the locked benches simulate it.
 
 | Pin   | Type   | Function |
 |-------|--------|----------|
 | RFIN  | RF     | 50 ohm port 1, DC level VSS |
 | RFOUT | RF     | 50 ohm port 2, DC level VSS |
-| D0–D5 | input  | D0 0.5 dB, D1 1 dB, D2 2 dB, D3 4 dB, D4 8 dB, D5 16 dB, high attenuates |
-| VDD   | supply | 1.62 to 1.98 V, drivers and switch gates |
+| SCLK  | input  | serial clock, data taken on the rising edge, at most 25 MHz |
+| SDI   | input  | serial data, six bits, D5 first |
+| SDO   | output | last bit of the shift register, changed on the falling edge of SCLK, for a daisy chain |
+| LE    | input  | latch enable, whose rising and falling edges apply the word |
+| PS    | input  | 1 takes the word from the shift register, 0 from P0 to P5 |
+| P0–P5 | input  | parallel word, P0 0.5 dB to P5 16 dB, high attenuates |
+| RSTN  | input  | asynchronous reset, low sets state 63 (31.5 dB) |
+| VDD   | supply | 1.62 to 1.98 V, logic, drivers and switch gates |
 | VSS   | ground | RF and supply ground |
 
 ## 2. Results
@@ -161,7 +182,8 @@ solver, and it was not timed again.
     make typical
 
 The test command builds the netlists from the schematics, the layouts
-from their scripts and the Verilog-A modules, runs the tests (tests/run_tests.tcl, whose last line
+from their scripts, the Verilog-A modules and atten_ctrl's routed netlist
+(make flow), runs the tests (tests/run_tests.tcl, whose last line
 is "N passed, N failed") and then `signoff run` on signoff/atten.toml,
 signoff/atten_core.toml and signoff/crossings.toml side by side (atten
 on every core, the other two on 2 each, which finish in atten's first
@@ -181,7 +203,8 @@ doc/section_terms.rst.
 | make sideband-tight | the sideband transient at tight settings (gear, reltol 1e-5, 1/64 carrier-period step) |
 | make compensation | the 16 dB bit's added phase with and without the CC, MCA and MCB of atten_8t, schematic, tt |
 | make model-record | the model bench at MODEL_CORNER (default tt), then the Verilog-A chain over the 64 states from 0.5 to 4 GHz (build/records/model_sweep) and a Touchstone file for each state (build/touchstone) |
-| make datasheet-plots RUN=NAME | the datasheet curves in doc/ from the sparams runs of a signoff run (SPARAMS, default build/signoff/atten/spec/sparams) and the model record |
+| make datasheet-plots RUN=NAME | the datasheet curves in doc/ from the sparams and glitch runs of a signoff run (SPARAMS, default build/signoff/atten/spec/sparams, and GLITCH, default build/signoff/atten/spec/glitch/tt) and the model record |
+| make glitch-fault | the planted LE fault (tests/faults/atten_ctrl_le_direct.patch) in a copy of the sources, its own flow and the glitch bench at tt, which must read glitch_31_32_db above 0.5 dB |
 | make section-terms CELL=8 | atten_8 alone at the five corners and seven crossings, its step and added phase split into their terms (CELL 8t, 4 or 2, VIEW=schematic for the schematic; CELL=8t also gives the drawn overhead at tt) |
 | make section-wiring | the fixed shunt-arm resistance and bridge capacitance of the extracted atten_8 that section-terms uses (CELL=8t for atten_8t, with its series-arm and port wiring) |
 | make section-pair | the 16 dB pair with its link at the 12 cases, worst \|S11\| and \|S22\| of both states from 1 to 3 GHz (PAIR_VIEW=schematic for the schematic) |
@@ -190,6 +213,7 @@ doc/section_terms.rst.
 | make centre | the centring of the knobs in CENTRE_KNOBS (default scripts/centre.knobs) over the run folders CENTRE_RUNS: one perturbation run per knob and case at 1, 1.5, 2, 2.5 and 3 GHz, a search on the linear model, and a verify run of every case on the full grid, into build/centre |
 | make layout | build/layout/atten_8.gds, atten_8t.gds and atten_drv.gds from layout/ |
 | make model | build/model/*.osdi from model/*.va by OpenVAF |
+| make flow | atten_ctrl through the OpenROAD flow on sky130hd into build/flow, and its transistor netlist build/flow/atten_ctrl.spice from write_cdl |
 
 doc/atten_8.png, doc/atten_8t.png and doc/atten_drv.png are rendered from those GDS files by
 `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds CELL doc/CELL.png`.
@@ -199,7 +223,9 @@ doc/atten_8.png, doc/atten_8t.png and doc/atten_drv.png are rendered from those 
 The project needs ngspice 45, xschem, Magic, OpenVAF, tclsh with tcllib,
 GNU make, gnuplot (Debian's gnuplot-nox, for the datasheet curves and their
 tests), the SKY130 PDK under $PDK_ROOT, KLayout's Python module for the
-layout plots, and the sign-off command `signoff`. signoff judges every row of the
+layout plots, Icarus Verilog and Verilator for the control logic, the
+OpenROAD flow scripts under $FLOW_HOME with Yosys and OpenROAD for its
+placement and routing, and the sign-off command `signoff`. signoff judges every row of the
 three configurations in signoff/, which include the locked rows in
 signoff/*.limits.toml, checks DRC and LVS of the drawn cells and extracts
 them. Its last line is the verdict, and only SIGNOFF PASS is signed off.
