@@ -277,7 +277,12 @@ centre:
 	tclsh scripts/centre.tcl all --knobs $(CENTRE_KNOBS) --out build/centre --jobs $(CENTRE_JOBS) \
 	  $(CENTRE_OPTIONS) $(CENTRE_RUNS)
 
-ci: netlist layout model flow test signoff
+# The builds run side by side, and the tests before the sign-off, because
+# some of them put their own copies of build/layout/atten_8.gds in place.
+ci:
+	$(MAKE) --no-print-directory -j4 netlist layout model flow
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

@@ -721,9 +721,12 @@ were taken, each measured at tt:
 4. Changes 85 ns apart instead of 100 ns, since every change settles
    within 14 ns of the falling edge of LE.
 5. The unsequenced deck at tt alone, since it carries no limit.
-6. A step of 50 ps was tried and not kept: it cut a third of the time
+6. A step of 50 ps was tried and not kept: it cut a quarter of the time
    but moved the 0 to 63 glitch of the unsequenced deck from 0.05 to
    0.20 dB.
+7. A vntol of 100 uV was tried and not kept: it cut 60 ns of the logic
+   deck from 74 to 60 s of transient, but the whole serial deck only from
+   631 to 618 s, and it moved that deck's glitch by 0.007 dB.
 
 One corner of the glitch bench then took GLITCH_CPU s of CPU (run
 "CI_RUN"). The serial change loads its start state on the parallel pins
