@@ -396,11 +396,13 @@ symmetric, so it serves the transmit and the receive path alike.
 The ports sit at VSS through Rdc, so they are coupled through capacitors
 where the neighbouring stages carry a DC level. The lumped inductors
 between the sections are part of the design and are placed beside the
-core with the values of spice/atten_top.spice. The state pins are static
-CMOS inputs at the VDD level. They can change at any time, and the output
-settles within 40 ns. The supply can be shared with baseband logic,
-because its ripple reaches the signal only through the switch gates and
-the well ties.
+core with the values of spice/atten_top.spice. The beam controller loads
+the channels over one serial line, the channels' SDO and SDI chained, and
+one LE pulse applies every channel's word at once. Where a controller
+drives P0 to P5 in parallel, it may write P and LE in one port write,
+because the word is taken at the rising edge of LE. The supply can be
+shared with baseband logic, because its ripple reaches the signal only
+through the switch gates and the well ties.
 
 10. Limits of the simulation
 ============================
@@ -423,6 +425,12 @@ The following were not simulated, or only in part.
 - The supply sideband estimate at ss_hot has 4.5 dB of margin, set by
   the balance switches' gates on VDD.
 - No pads, ESD structures or package were included.
+- atten_ctrl is simulated from the routed gate netlist as the kit's cell
+  transistors, without the wiring parasitics of its layout, and its
+  layout is checked by the flow's own DRC and antenna checks, not by
+  signoff's. Its wires to the drivers are not modelled.
+- The glitch was simulated at 2 GHz and -10 dBm, for the changes 63 to
+  0, 0 to 63, 63 to 31, 31 to 32 and 32 to 31, with LE pulses of 50 ns.
 - The Verilog-A model was fitted over 1 to 3 GHz, and its figures outside
   that band are extrapolations.
 - Magic's resistance extraction is not exactly repeatable. Between runs

@@ -61,6 +61,12 @@ set spice_file  [file join $work $design.spice]
 file delete -force $work
 file mkdir $work
 
+# A parallel make above this script would hand its job server to the flow's
+# make, whose steps are not safe to run side by side.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain ::env($name)
+}
+
 set flow_log [file join $work flow.log]
 set time_file [file join $work flow_time.txt]
 set command [list /usr/bin/time -f "%e %U %S" -o $time_file \
