@@ -19,8 +19,10 @@ settle: envelope settling after state changes at 2 GHz
 .param tedge=10n
 .csparam tedge={tedge}
 
-* Maximum step. Halving it left every settle_ns unchanged at the five corners.
-.param max_step=12.5p
+* Maximum step. Halving it from 12.5 ps left every settle_ns unchanged at
+* the five corners, and doubling it to 25 ps left every settle_ns unchanged
+* at ss_cold, the slowest corner, at half the CPU time.
+.param max_step=25p
 .csparam max_step={max_step}
 
 * Pin level of one state bit

@@ -731,3 +731,14 @@ were taken, each measured at tt:
 One corner of the glitch bench then took GLITCH_CPU s of CPU (run
 "CI_RUN"). The serial change loads its start state on the parallel pins
 and only the new word over SCLK, which keeps that deck at 420 ns.
+
+30. The flow under a parallel make
+==================================
+
+The first clean-clone run of .ci/run with make ci building its parts side
+by side (make -j4) stopped in the flow within its first seconds: the
+flow's own make inherited the job server through MAKEFLAGS and ran its
+floorplan steps out of order ("No rule to make target 2_1_floorplan.sdc").
+scripts/flow.tcl now clears MAKEFLAGS, MFLAGS, MAKELEVEL and
+MAKEOVERRIDES before it calls the flow, and make -j4 of the four builds
+then ran clean in 71 s.
