@@ -157,18 +157,18 @@ The interface timing is given in the following table. Setup and hold are
 required at the pins, taken by static timing of the routed logic at the
 slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners,
 and rounded up to the values that the flow's constraints hold (run
-"FLOW_RUN", ctrl_flow bench).
+"ci-cd26ecc", ctrl_flow bench).
 
 | Parameter | Symbol | Min | Max | Unit | Source |
 |-----------|--------|-----|-----|------|--------|
 | SCLK frequency | f_SCLK | | 25 | MHz | constraint |
-| SDI setup to SCLK rising | t_SU,SDI | 2 | | ns | flow, SDI_SETUP_SLOW ns at the slow corner |
-| SDI hold after SCLK rising | t_H,SDI | 2 | | ns | constraint, SDI_HOLD_FAST ns needed at the fast corner |
-| P0-P5 and PS setup to LE rising | t_SU,P | 3 | | ns | flow, P_SETUP_SLOW ns at the slow corner |
-| P0-P5 and PS hold after LE rising | t_H,P | 2 | | ns | constraint, P_HOLD_SLOW ns needed at the slow corner |
+| SDI setup to SCLK rising | t_SU,SDI | 2 | | ns | flow, 0.94 ns at the slow corner |
+| SDI hold after SCLK rising | t_H,SDI | 2 | | ns | constraint, 0.004 ns needed at the fast corner |
+| P0-P5 and PS setup to LE rising | t_SU,P | 3 | | ns | flow, 1.69 ns (PS) at the slow corner |
+| P0-P5 and PS hold after LE rising | t_H,P | 2 | | ns | constraint, 0.23 ns needed at the slow corner |
 | LE pulse width | t_LE | 50 | | ns | glitch bench, every corner |
 | SCLK idle around LE rising | | 40 | | ns | one SCLK period |
-| SDO delay after SCLK falling | t_SDO | SDO_MIN | SDO_MAX | ns | flow, fast and slow corners, 5 fF |
+| SDO delay after SCLK falling | t_SDO | 0.55 | 2.24 | ns | flow, fast and slow corners, 5 fF |
 | RSTN low pulse | | 10 | | ns | five times the 2 ns of the glitch decks |
 
 4.4 State changes
@@ -181,14 +181,33 @@ fed the opposite carrier, so that the carrier's envelope and the
 switching transient (video feedthrough) are read apart. The glitch is the
 largest one-period envelope during the change above the louder end
 state. The same changes with every state pin switched at once on the
-chain alone are given beside it (run "CI_RUN").
+chain alone are given beside it (run "ci-cd26ecc").
 
-GLITCH_TABLE
+The figures of each corner are given in the following table. The glitch
+is the worst over the five changes, and the settling is counted from the
+falling edge of LE.
+
+| Corner | Glitch, worst change (dB) | Glitch, 31 to 32 (dB) | Settling after LE falls (ns) | Switching transient (mV peak) |
+|--------|---------------------------|-----------------------|------------------------------|-------------------------------|
+| tt      | 0.034 (0 to 63) | 0.007 | 11.4 | 24.3 |
+| ss_cold | 0.020 (0 to 63) | 0.007 | 12.9 | 21.9 |
+| ss_hot  | 0.013 (0 to 63) | 0.006 | 14.9 | 17.2 |
+| ff_hot  | 0.043 (0 to 63) | 0.012 | 11.1 | 27.3 |
+| ff_cold | 0.059 (0 to 63) | 0.015 | 9.1  | 33.0 |
+| tt, every pin at once | 6.16 (31 to 32) | 6.16 | 16.5 after the pins | 24.7 |
+
+The row limit is 0.5 dB at every corner. The 31 to 32 change loaded over
+SCLK (32 shifted in, 31 latched from the parallel pins before it) gave
+0.008 dB at tt. Under a planted fault that applies the new word at the
+rising edge of LE, the 31 to 32 change read 6.81 dB at tt (make
+glitch-fault, run "glitch-fault-364d708"). The switching transient
+reaches the output as a baseband pulse of the size in the table and
+decays within a few nanoseconds.
 
 .. figure:: glitch.png
 
    Output envelope in the change from 31 to 32 at tt, sequenced by
-   atten_ctrl and with every pin at once (run "CI_RUN").
+   atten_ctrl and with every pin at once (run "ci-cd26ecc").
 
 5. Electrical characteristics
 =============================
@@ -246,7 +265,7 @@ The figures below are taken at tt alone.
 | RMS attenuation error, mismatch | 10 fixed-seed samples, worst sample | 0.246 | dB | at most 0.6 | extracted core |
 | Sideband transient against the estimate | two-copy transient, 16 dB state | 0.83 | dB | within 3 | extracted core |
 | Sideband transient floor | the same run without ripple | -91.9 | dBc | none | extracted core |
-| Quiescent current | 1.8 V, 27 C, from a transient | 0.0026 | uA | at most 1 | extracted core |
+| Quiescent current | atten_ip, 1.8 V, 27 C, from a transient after RSTN is released, states 63 and 0 (run "ci-cd26ecc") | 0.0044 | uA | at most 1 | extracted core, atten_ctrl as transistors |
 
 Ten fixed-seed mismatch samples at ss_cold gave 0.455 dB at worst (run
 "mismatch-b35a884", same circuit, outside CI). The model row is the model
@@ -282,7 +301,7 @@ cancel, so every crossing meets its rows.
 6. Typical performance curves
 =============================
 
-The curves below come from the sparams bench of run "ci-8e6d4c0" on the
+The curves below come from the sparams bench of run "ci-cd26ecc" on the
 extracted core, drawn by scripts/datasheet_plots.tcl (`make datasheet-plots`).
 
 .. figure:: attenuation.png

@@ -727,10 +727,29 @@ were taken, each measured at tt:
 7. A vntol of 100 uV was tried and not kept: it cut 60 ns of the logic
    deck from 74 to 60 s of transient, but the whole serial deck only from
    631 to 618 s, and it moved that deck's glitch by 0.007 dB.
+8. Trapezoidal integration at 50 ps was tried on the unsequenced deck and
+   not kept: a third less CPU, but its small glitches read 0.04 to 0.10 dB
+   against 0.01 to 0.05 dB at 25 ps.
+9. The five sequenced changes were split into three runs from reset, side
+   by side. One corner then took 7.5 minutes instead of 11, but 60% more
+   CPU, which a CI run bound by CPU cannot spare, so it was not kept.
 
-One corner of the glitch bench then took GLITCH_CPU s of CPU (run
-"CI_RUN"). The serial change loads its start state on the parallel pins
-and only the new word over SCLK, which keeps that deck at 420 ns.
+The serial change loads its start state on the parallel pins and only the
+new word over SCLK, which keeps that deck at 420 ns.
+
+The first whole run with these benches (run "ci-ec15bc2") passed but took
+38 minutes. signoff starts the benches of the locked rows first and those
+of the project's rows after them, so the glitch runs started 10 minutes
+into the sign-off and set its tail. Including their rows ahead of the
+locked file (signoff/atten_ip.toml) did not move them forward. The settle
+bench now runs at a 25 ps step, which gave the same settle_ns at ss_cold
+at half the CPU time. In the next run every settle figure at the five
+corners equalled that of run "ci-ec15bc2" at 12.5 ps but one, 32 to 31 at
+ss_hot (16.5 against 16.0 ns). That run (run "ci-cd26ecc") took 33 minutes: one corner of the
+glitch bench took 815 s at the most and the serial deck 776 s, both with
+the other runs beside them. CI stays about 3 minutes over its 30-minute
+aim until the glitch runs can start with the locked benches or the logic
+costs less to simulate.
 
 30. The flow under a parallel make
 ==================================

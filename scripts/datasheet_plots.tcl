@@ -23,7 +23,7 @@ namespace eval datasheet {
     variable model_view   "Verilog-A model"
     variable sweep_header "state,frequency_hz,attenuation_db,relative_phase_deg,s11_db,s22_db"
     variable glitch_change {31 32}
-    variable glitch_span   {-10e-9 90e-9}
+    variable glitch_span   {-10e-9 80e-9}
     variable width        800
     variable height       500
 }
@@ -569,7 +569,7 @@ proc datasheet::glitch_figure {scratch terminal target sequenced unsequenced cap
     set curves [list "$quoted using 1:2 with lines lw 1.5 title 'sequenced by atten_ctrl'" \
         "$quoted using 1:3 with lines lw 1.5 title 'every pin at once'"]
     set body [datasheet::template "Time from the rising edge of LE (ns)" "Gain from the 50 ohm source (dB)" \
-        -10:90 -40:-10 {"set key inside right center vertical" "set arrow from 50, graph 0 to 50, graph 1 nohead dt 3 lc 'black'"} $curves]
+        -10:80 -40:-10 {"set key inside right center vertical" "set arrow from 50, graph 0 to 50, graph 1 nohead dt 3 lc 'black'"} $curves]
     datasheet::render $scratch $terminal glitch $target \
         [list "Output envelope at 2 GHz, state 31 to 32 (LE falls at 50 ns)" $caption] $body
 }
@@ -597,7 +597,7 @@ proc datasheet::figures {scratch terminal out typical runs sweep glitch run} {
     }
     if {$glitch ne ""} {
         lappend written [datasheet::glitch_figure $scratch $terminal [file join $out glitch.png] \
-            {*}$glitch "$raw_view and atten_ctrl as transistors, corner $typical_name, run $run"]
+            {*}$glitch "$raw_view, atten_ctrl from its routed netlist, corner $typical_name, run $run"]
     }
     return $written
 }

@@ -78,15 +78,16 @@ the interface, and the locked benches simulate it.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` in a fresh clone of
-commit 1aefdaf on 2026-12-24 (run "ci-1aefdaf"), with shared/ beside it
+commit cd26ecc on 2026-12-24 (run "ci-cd26ecc"), with shared/ beside it
 and an empty HOME. It exited 0 with atten, atten_core and crossings all
 signed off (SIGNOFF PASS). atten_8, atten_8t and atten_drv are simulated
 from their extraction (the two sections with wire resistance), and the
 other sections and the inductors from the schematic, so every chain
 figure below is of that mixed view, named "extracted core" (signoff's
 table says "on the schematic" for it, because not every cell is drawn).
-The worst value over the corners that the row covers is given with its
-corner.
+atten_ctrl is simulated as the kit's cell transistors from its routed
+netlist, without the wiring parasitics of its layout. The worst value
+over the corners that the row covers is given with its corner.
 
 | Configuration | Row | Limit | Worst | Corner | View | Status |
 |---------------|-----|-------|-------|--------|------|--------|
@@ -97,14 +98,21 @@ corner.
 | atten | rms_error_mismatch, 10 samples | <= 0.6 dB | 0.246 dB | tt sample 8 | extracted core | met |
 | atten | added_phase | <= 6.0 deg | 3.19 deg | ss_cold | extracted core | met |
 | atten | input_match, worst \|S11\| | < -10 dB | -12.84 dB | ff_cold | extracted core | met |
-| atten | output_match, worst \|S22\| | < -10 dB | -12.51 dB | ss_hot | extracted core | met, under -12 dB at every corner |
+| atten | output_match, worst \|S22\| | < -10 dB | -12.50 dB | ss_hot | extracted core | met, under -12 dB at every corner |
 | atten | input_p1db, reference state, 2 GHz | >= +5 dBm | +18.65 dBm | ff_hot | extracted core | met |
 | atten | input_p1db_stretch | >= +8 dBm | +18.65 dBm | ff_hot | extracted core | stretch, met |
 | atten | supply_sideband, S21 estimate | <= -50 dBc | -54.50 dBc | ss_hot | extracted core | met |
 | atten | supply_sideband_transient | <= 3 dB | 0.83 dB | tt | extracted core | met |
-| atten | quiescent_current | <= 1 uA | 0.0026 uA | tt | extracted core | met |
+| atten | quiescent_current, atten_ip after RSTN is released, states 63 and 0 | <= 1 uA | 0.0044 uA | tt | extracted core, atten_ctrl as transistors | met |
 | atten | settling_stretch | <= 40 ns | 22.5 ns | ss_cold | extracted core | stretch, met |
 | atten | model_agreement, 64 states at 2 GHz | <= 0.2 dB | 0.0333 dB | ff_hot | model against extracted core | met |
+| atten | glitch, sequenced changes, words on the parallel pins | <= 0.5 dB | 0.059 dB | ff_cold | extracted core, atten_ctrl as transistors | met (project row) |
+| atten | glitch_serial, 31 to 32 with 32 shifted in | <= 0.5 dB | 0.008 dB | tt | extracted core, atten_ctrl as transistors | met (project row) |
+| atten | iq_state_high and iq_state_low, states applied in the iq windows | 63 and 0 | 63 and 0 | tt | atten_ctrl as transistors | met (project rows) |
+| atten | ctrl_function, Icarus testbench mismatches | 0 | 0 of 38780 checks | none | RTL | met (project row, with ctrl_checks) |
+| atten | ctrl_lint, Verilator -Wall warnings | 0 | 0 | none | RTL | met (project row) |
+| atten | ctrl_setup_slack and ctrl_hold_slack | >= 0 ns | 9.79 and 0.29 ns | slow and fast Liberty | routed | met (project rows) |
+| atten | ctrl_drc and ctrl_antenna | 0 | 0 and 0 | none | routed | met (project rows) |
 | atten_core | section_function, atten_8 step at 2 GHz | 7.6 to 8.4 dB | 7.90 to 8.14 dB | ff_hot, ff_cold | extracted | met |
 | atten_core | driver_function, rail error 40 ns after each edge | <= 10 % | 0.63 % | ss_cold | extracted | met |
 | atten_core | pair_function, 16 dB bit of two atten_8t at 2 GHz | 15.6 to 16.8 dB | 16.15 to 16.40 dB | ff_cold, ss_hot | extracted | met |
@@ -115,15 +123,20 @@ corner.
 | crossings | input_match | < -10 dB | -13.50 dB | ss_hot_plow | extracted core | met |
 | crossings | output_match | < -10 dB | -12.68 dB | ss_hot_plow | extracted core | met |
 
-The measurement and model tests gave 406 passed, 0 failed, with one listed
+The measurement and model tests gave 444 passed, 0 failed, with one listed
 miss (the repeated extraction of atten_8, signoff/pending row E3). The
 planted faults were all caught: the 4 dB section's Cc entered ten times
 too wide fails added_phase, the 2 dB driver with swapped outputs fails
 function and, since the model does not share the slip, model_agreement,
-and atten_8's layout script without its MIM fails LVS. What is open, and
-why, is listed in signoff/pending. The datasheet is doc/datasheet.rst.
+atten_8's layout script without its MIM fails LVS, and atten_ctrl
+applying the new word at the rising edge of LE fails ctrl_function (1057
+mismatches). The same logic fault was run once through the glitch bench
+at tt by make glitch-fault (run "glitch-fault-364d708", on the working
+tree from which commit 364d708 was made): the 31 to 32 change read
+6.81 dB against 0.007 dB without it. What is open, and why, is listed in
+signoff/pending. The datasheet is doc/datasheet.rst.
 
-Outside CI, on the same circuit (commit b35a884, extracted core), the four
+Outside CI, on the circuit of commit b35a884 (extracted core), the four
 further crossings of `make crossings-record` gave 0.409 dB of RMS error at
 worst (ff_cold_lowv) and 4.03 deg of added phase (ff_hot_phigh), and ten
 fixed-seed mismatch samples at ss_cold gave 0.455 dB at worst (sparams
@@ -134,40 +147,46 @@ The tracking bit has two costs. The insertion loss at ss_hot grew from
 at ss_hot, because the gates of the always-on balance switches sit on VDD
 through their resistors and follow its ripple.
 
-The whole run took 30 minutes (1791 s) on 8 cores, against 25 minutes
-(1473 s) for run "ci-8e6d4c0" of the same circuit an hour earlier, whose
-figures agree with these to the last printed digit but for extraction
-scatter of 0.0002 dB and 0.0014 deg. CI time therefore sits at the
-30 minutes that it aims at, with no margin in the slower run. atten's
-benches took 1222 s and its faults 474 s after them, and atten_core and
-crossings ran beside them. The wall time of one run of each bench, the
-longest over its corners in run "ci-1aefdaf" (one thread each, with the
-other runs in parallel), is given in the following table.
+The whole run took 33 minutes (1992 s) on 8 cores, which misses the aim
+of 30 minutes. The builds and tests took 3 minutes, atten's benches
+1302 s and its faults 497 s after them, and atten_core and crossings ran
+beside them. signoff starts the benches of the locked rows first, so the
+glitch runs began about 8 minutes into the sign-off, and at about 13
+minutes each (the logic's 1,364 transistors are evaluated at every 25 ps
+step of the carrier) they set the end of atten's benches. The steps taken
+against it and the ones tried and not kept are in doc/failures.rst
+section 29. An earlier clean-clone run of the same benches, before the
+settle step was doubled, took 38 minutes (run "ci-ec15bc2"). The wall
+time of one run of each bench, the longest over its corners in run
+"ci-cd26ecc" (one thread each unless stated, with the other runs in
+parallel), is given in the following table.
 
 | Bench | Runs in CI | Time of one run |
 |-------|------------|-----------------|
-| states | 5 corners, and 5 more for a fault | 261 s |
-| sparams | 5 corners and 10 mismatch samples, and 5 more for a fault | 294 s |
-| p1db | 5 corners | 524 s |
-| sideband | 5 corners | 13 s |
-| sideband_tran | tt | 563 s (estimate, then the two copies side by side) |
-| iq | tt | 91 s |
-| settle | 5 corners | 557 s |
-| model | 5 corners, and 5 more for a fault | 241 s (sections, fit, transistor chain and model chain) |
-| section (atten_core) | 5 corners | 6 s, after the extraction |
-| section_16 (atten_core) | 5 corners | 4 s, after the extraction |
-| driver (atten_core) | 5 corners | 198 s |
-| states and sparams (crossings) | 3 corners each | 277 s at the most |
+| glitch | 5 corners | 815 s (sequenced deck; at tt the unsequenced deck beside it) |
+| glitch_serial | tt | 776 s |
+| states | 5 corners, and 5 more for a fault | 180 s |
+| sparams | 5 corners and 10 mismatch samples, and 5 more for a fault | 175 s |
+| p1db | 5 corners | 183 s |
+| sideband | 5 corners | 10 s |
+| sideband_tran | tt | 458 s (estimate, then the two copies side by side) |
+| iq | tt | 314 s (atten_ip with the logic as transistors) |
+| settle | 5 corners | 105 s |
+| model | 5 corners, and 5 more for a fault | 236 s (sections, fit, transistor chain and model chain) |
+| ctrl_logic | once | under 1 s after the build, and once more for a fault |
+| ctrl_flow | once | 3 s (static timing at two corners of the flow's result) |
+| flow (make flow, before the tests) | once | 65 s of wall time on 2 cores |
+| section (atten_core) | 5 corners | 20 s, after the extraction |
+| section_16 (atten_core) | 5 corners | 5 s, after the extraction |
+| driver (atten_core) | 5 corners | 129 s |
+| states and sparams (crossings) | 3 corners each | 197 s at the most |
 
-The settle and p1db transients now run on the sparse solver with the
-rest of the chain, and they and the sideband transient set atten's path
-before its faults.
-
-All three chain configurations run on the sparse solver, because KLU
-stalls the operating points of the extracted atten_8t (doc/failures.rst
-section 19 and signoff/chain.toml). The sideband transient runs each
-copy's transient on KLU in a run of its own, which KLU finishes, and
-keeps the S21 estimate on the sparse solver (doc/failures.rst section 26).
+The chain configurations run on the sparse solver, because KLU stalls the
+AC operating points of the extracted atten_8t (doc/failures.rst section
+19 and signoff/chain.toml). The transient decks (settle, p1db and the
+glitch decks) set KLU in the deck, which ran them 2.4 times faster with
+the same figures at tt, and the sideband transient runs each copy's
+transient on KLU in a run of its own (doc/failures.rst section 26).
 
 ## 3. Use
 
