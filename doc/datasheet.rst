@@ -407,7 +407,7 @@ between two earlier runs.
 One attenuator sits in each element channel of a phased-array
 transceiver, beside the channel's phase shifter. The array's beam
 controller sets the amplitude taper and evens the channel gains through
-the six state pins, and the phase shifter's settings need no change with
+the control interface, and the phase shifter's settings need no change with
 the attenuator state as long as the added phase (at most 3.2 deg over the
 corners and 4.5 deg at the crossings) is inside the array's phase budget. The network is passive and
 symmetric, so it serves the transmit and the receive path alike.
