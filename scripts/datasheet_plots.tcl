@@ -532,17 +532,16 @@ proc datasheet::glitch_envelope {path} {
     set plot [lindex [raw::load $path] 0]
     set times [raw::real $plot time]
     lassign [metrics::opposite_halves [raw::real $plot v(out)] [raw::real $plot v(out_opposite)]] carrier
-    set count [metrics::whole_constant $plot word_count]
-    set words {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend words [metrics::whole_constant $plot word_$k]
+    set rise ""
+    foreach change [metrics::glitch_changes $plot] {
+        if {[lrange $change 0 1] eq $glitch_change} {
+            set rise [lindex $change 2]
+            break
+        }
     }
-    set index [lsearch -exact [lmap from [lrange $words 0 end-1] to [lrange $words 1 end] {list $from $to}] \
-        $glitch_change]
-    if {$index < 0} {
+    if {$rise eq ""} {
         error "$path holds no change [join $glitch_change { to }]"
     }
-    set rise [expr {[raw::constant $plot first_edge] + $index * [raw::constant $plot edge_spacing]}]
     lassign $glitch_span before after
     set points [metrics::sliding_envelope $times $carrier 2e9 [expr {$rise + $before}] \
         [expr {$rise + $after}] 4]

@@ -95,28 +95,15 @@ proc main {arguments} {
         set opposite [raw::real $plot [string tolower [dict get $options --opposite]]]
         lassign [metrics::opposite_halves $values $opposite] values feedthrough
     }
-    set first_edge [raw::constant $plot first_edge]
-    set spacing [raw::constant $plot edge_spacing]
-    set width [raw::constant $plot le_width]
-    set count [metrics::whole_constant $plot word_count]
-    if {$count < 2} {
-        error "the plot holds fewer than two states"
-    }
-    set states {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend states [metrics::whole_constant $plot word_$k]
-    }
+    set changes [metrics::glitch_changes $plot]
 
     set points [metrics::sliding_envelope $times $values $carrier [lindex $times 0] [lindex $times end] $::offsets]
     set lines {}
     set glitches {}
     set settles {}
-    for {set k 1} {$k < [llength $states]} {incr k} {
-        set rise [expr {$first_edge + ($k - 1) * $spacing}]
-        set fall [expr {$rise + $width}]
-        set next [expr {min($rise + $spacing, [lindex $times end])}]
-        set from [lindex $states [expr {$k - 1}]]
-        set to [lindex $states $k]
+    foreach change $changes {
+        lassign $change from to rise fall next
+        set next [expr {min($next, [lindex $times end])}]
         set step [expr {$::lsb_db * ($to - $from)}]
         if {[catch {change_figures $points $carrier $rise $fall $next $step} figures]} {
             error "change $from to $to: $figures"

@@ -362,6 +362,30 @@ proc metrics::opposite_halves {values opposite} {
     return [list $carrier $transient]
 }
 
+# State changes of a glitch deck's plot, from its constants: a list of
+# {from to rise fall next}, the times of LE's edges and of the next change's
+# rising edge, in seconds.
+proc metrics::glitch_changes {plot} {
+    set first_edge [raw::constant $plot first_edge]
+    set spacing [raw::constant $plot edge_spacing]
+    set width [raw::constant $plot le_width]
+    set count [metrics::whole_constant $plot word_count]
+    if {$count < 2} {
+        error "the plot holds fewer than two states"
+    }
+    set states {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend states [metrics::whole_constant $plot word_$k]
+    }
+    set changes {}
+    for {set k 1} {$k < $count} {incr k} {
+        set rise [expr {$first_edge + ($k - 1) * $spacing}]
+        lappend changes [list [lindex $states [expr {$k - 1}]] [lindex $states $k] \
+            $rise [expr {$rise + $width}] [expr {$rise + $spacing}]]
+    }
+    return $changes
+}
+
 # Carrier amplitude over one period, at offsets steps of each period from
 # start to stop, as a list of {time amplitude} sorted by the window's end.
 proc metrics::sliding_envelope {times values carrier start stop offsets} {
