@@ -447,7 +447,9 @@ The following were not simulated, or only in part.
 - atten_ctrl is simulated from the routed gate netlist as the kit's cell
   transistors, without the wiring parasitics of its layout, and its
   layout is checked by the flow's own DRC and antenna checks, not by
-  signoff's. Its wires to the drivers are not modelled.
+  signoff's. Its wires to the drivers are not modelled. The kit's SPICE
+  views of its cells give no junction areas, so the logic is simulated
+  without drain and source junctions (signoff/pending row J1).
 - The glitch was simulated at 2 GHz and -10 dBm, for the changes 63 to
   0, 0 to 63, 63 to 31, 31 to 32 and 32 to 31, with LE pulses of 50 ns.
 - The Verilog-A model was fitted over 1 to 3 GHz, and its figures outside
