@@ -418,8 +418,10 @@ between the sections are part of the design and are placed beside the
 core with the values of spice/atten_top.spice. The beam controller loads
 the channels over one serial line, the channels' SDO and SDI chained, and
 one LE pulse applies every channel's word at once. Where a controller
-drives P0 to P5 in parallel, it may write P and LE in one port write,
-because the word is taken at the rising edge of LE. The supply can be
+drives P0 to P5 in parallel, it must set them at least 3 ns before LE
+rises and hold them 2 ns after (section 4.3), so P and LE take two port
+writes. Written in one, the rising edge of LE takes the level that P held
+before the write, and the previous word is applied. The supply can be
 shared with baseband logic, because its ripple reaches the signal only
 through the switch gates and the well ties.
 

@@ -91,3 +91,4 @@ logic, its flow and its benches are listed below with what covers them.
 | F1  | Yosys's write_spice writes a dfrtp_1 as q, clk, d, rn, vpwr, vgnd, and ngspice runs the scrambled netlist without a word | high | OpenROAD's write_cdl against the kit's CDL masters writes the routed netlist, and scripts/flow.tcl turns it into build/flow/atten_ctrl.spice with every instance's pins checked against the kit's subcircuits | tests/ctrl/ctrl_netlist.test shifts one word through the transistor netlist at tt and compares SDO and D0 to D5 with Icarus, and checks every flip-flop's pin order |
 | F2  | Serially loaded glitch changes at five corners would take CI to about 40 minutes | high | Words on the parallel pins at the five corners, one serial change at tt, the logic fault aimed at the Icarus bench with its glitch catch a make target, the flow's netlist built once per build, settle and p1db on KLU, settle at a 25 ps step; the aim of 2 CPU-minutes a corner is missed (815 s at the most), because the logic's transistors are evaluated at every step of the carrier, and CI took 33 minutes, over its 30-minute aim | glitch bench at five corners and glitch_serial at tt in CI; make glitch-fault (run "glitch-fault-364d708"); bench times and CI time of run "ci-cd26ecc" in the README (doc/failures.rst sections 28 and 29) |
 | F4  | In parallel mode the falling edge of LE read the live pins, so P written with LE gave the unsequenced change | medium | The rising edge of LE registers the word, and both edges apply from that register | tb/atten_ctrl_tb.sv changes P and PS while LE is high, 2 ns after its rising edge among them (ctrl_logic bench, row ctrl_function); setup and hold to LE in the datasheet's timing table |
+| F6  | P0-P5 changed with LE's rising edge: the routed logic applies the previous word | medium | Datasheet section 9: set P 3 ns before LE rises, hold 2 ns, two port writes | Datasheet 4.3's setup and hold; no CI bench |
