@@ -78,7 +78,7 @@ the interface, and the locked benches simulate it.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` in a fresh clone of
-commit cd26ecc on 2026-12-24 (run "ci-cd26ecc"), with shared/ beside it
+commit 10142c8 on 2026-12-24 (run "ci-10142c8"), with shared/ beside it
 and an empty HOME. It exited 0 with atten, atten_core and crossings all
 signed off (SIGNOFF PASS). atten_8, atten_8t and atten_drv are simulated
 from their extraction (the two sections with wire resistance), and the
@@ -106,8 +106,8 @@ over the corners that the row covers is given with its corner.
 | atten | quiescent_current, atten_ip after RSTN is released, states 63 and 0 | <= 1 uA | 0.0044 uA | tt | extracted core, atten_ctrl as transistors | met |
 | atten | settling_stretch | <= 40 ns | 22.5 ns | ss_cold | extracted core | stretch, met |
 | atten | model_agreement, 64 states at 2 GHz | <= 0.2 dB | 0.0333 dB | ff_hot | model against extracted core | met |
-| atten | glitch, sequenced changes, words on the parallel pins | <= 0.5 dB | 0.059 dB | ff_cold | extracted core, atten_ctrl as transistors | met (project row) |
-| atten | glitch_serial, 31 to 32 with 32 shifted in | <= 0.5 dB | 0.008 dB | tt | extracted core, atten_ctrl as transistors | met (project row) |
+| atten | glitch, sequenced changes, words on the parallel pins | <= 0.5 dB | 0.058 dB | ff_cold | extracted core, atten_ctrl as transistors | met (project row) |
+| atten | glitch_serial, 63 to 31 from the pins, then 31 to 32 with 32 shifted in | <= 0.5 dB | 0.014 dB (63 to 31) | tt | extracted core, atten_ctrl as transistors | met (project row) |
 | atten | iq_state_high and iq_state_low, states applied in the iq windows | 63 and 0 | 63 and 0 | tt | atten_ctrl as transistors | met (project rows) |
 | atten | ctrl_function, Icarus testbench mismatches | 0 | 0 of 38780 checks | none | RTL | met (project row, with ctrl_checks) |
 | atten | ctrl_lint, Verilator -Wall warnings | 0 | 0 | none | RTL | met (project row) |
@@ -147,7 +147,18 @@ The tracking bit has two costs. The insertion loss at ss_hot grew from
 at ss_hot, because the gates of the always-on balance switches sit on VDD
 through their resistors and follow its ripple.
 
-The whole run took 33 minutes (1992 s) on 8 cores, which misses the aim
+Run "ci-10142c8" took 34 minutes (2014 s) on 8 cores, atten's benches
+1317 s and its faults 426 s. Against run "ci-cd26ecc" on commit cd26ecc,
+whose circuit, decks and flow configuration are the same, every figure of
+the table is equal except the two glitch rows (their decks simulate the
+flow's netlist, which each run builds anew): the glitch bench moved by at
+most 0.003 dB and 0.25 ns of settling over the five corners (ff_cold 0.0579 against
+0.059 dB, tt 0.0319 against 0.034 dB), and glitch_serial read 0.0135 dB
+on its 63 to 31 change and 0.0074 dB on 31 to 32, against 0.008 dB. The
+cause of that spread between two runs of the same sources was not looked
+into.
+
+Run "ci-cd26ecc" took 33 minutes (1992 s) on 8 cores, which misses the aim
 of 30 minutes. The builds and tests took 3 minutes, atten's benches
 1302 s and its faults 497 s after them, and atten_core and crossings ran
 beside them. signoff starts the benches of the locked rows first, so the
