@@ -152,11 +152,11 @@ Run "ci-10142c8" took 34 minutes (2014 s) on 8 cores, atten's benches
 whose circuit, decks and flow configuration are the same, every figure of
 the table is equal except the two glitch rows (their decks simulate the
 flow's netlist, which each run builds anew): the glitch bench moved by at
-most 0.003 dB and 0.25 ns of settling over the five corners (ff_cold 0.0579 against
-0.059 dB, tt 0.0319 against 0.034 dB), and glitch_serial read 0.0135 dB
-on its 63 to 31 change and 0.0074 dB on 31 to 32, against 0.008 dB. The
-cause of that spread between two runs of the same sources was not looked
-into.
+most 0.003 dB and 0.25 ns of settling over the five corners (ff_cold
+0.0579 against 0.059 dB, tt 0.0319 against 0.034 dB), and glitch_serial
+read 0.0135 dB on its 63 to 31 change and 0.0074 dB on 31 to 32, against
+0.008 dB. The cause of that spread between two runs of the same sources
+was not looked into.
 
 Run "ci-cd26ecc" took 33 minutes (1992 s) on 8 cores, which misses the aim
 of 30 minutes. The builds and tests took 3 minutes, atten's benches
